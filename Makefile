@@ -1,0 +1,46 @@
+CONFIG := signoff/holdwin.toml
+CELLS := clkbuf delay switch gm integrator bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BENCHES := channel bandwidth sfdr noise hold window offset
+CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+CORNER ?=
+TEMP ?=
+
+# corner filter for make corners: CORNER matches the process side, TEMP the temperature
+corner_temp = $(if $(filter typ,$(1)),27,$(if $(findstring cold,$(1)),0,85))
+SELECTED := $(foreach c,$(CORNERS),$(if $(and $(if $(CORNER),$(findstring $(CORNER),$(c)),x),$(if $(TEMP),$(filter $(TEMP),$(call corner_temp,$(c))),x)),$(c)))
+
+.PHONY: all netlist typ corners mc test layout model datasheet linearity-long clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist --netlist_filename $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit $*"; rm -f $@; exit 1; }
+
+typ: netlist
+	signoff sim $(CONFIG) channel bandwidth --corner typ --out build/typ
+	python3 scripts/plot_window_response.py build/typ/spec/bandwidth/typ/bandwidth.csv --from-log build/typ/spec/bandwidth/typ/run.log -o doc/window_response.png
+
+corners: netlist
+	@test -n "$(SELECTED)" || { echo "no corner matches CORNER=$(CORNER) TEMP=$(TEMP)"; exit 1; }
+	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(eval) ,$(comma),$(SELECTED)) --samples 0 --out build/corners
+
+mc: netlist
+	signoff sim $(CONFIG) offset --corner typ --samples 30 --out build/mc
+
+test:
+	python3 -m pytest -q tests
+
+layout model datasheet linearity-long:
+	@echo "make $@ is not built yet; it stands as the key $@ in signoff/pending"
+	@exit 1
+
+clean:
+	rm -rf build
+
+comma := ,

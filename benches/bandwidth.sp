@@ -1,0 +1,34 @@
+Holdwin large-signal bandwidth, full-scale sines at M/16 of 4 GS/s
+.param stair=0 istep1=60u istep2=45u istep3=35u itrim=45u fin=750meg
+.include benches/stimulus.inc
+
+* full-scale input, 300 mVpp differential at the pins
+vsigp sigp 0 sin(0 0.15 {fin})
+vsign sign 0 sin(0 -0.15 {fin})
+
+.control
+set num_threads=1
+set filetype=binary
+set trim_l1 = 60e-6
+set trim_l2 = 45e-6
+set trim_l3 = 35e-6
+set trim_target = 20e-12
+source benches/trim.ngs
+
+* two settling periods and eight held samples at each frequency
+foreach m 3 11 19 27 31 35 39 43 47 51 55 59
+  let fin_now = $m * 250e6
+  alterparam fin = $&fin_now
+  reset
+  tran 1p 2.75n
+  let out = v(outp) - v(outn)
+  let vin = v(inp) - v(inn)
+  let trka = v(xdut.trka_p) - v(xdut.trka_n)
+  let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
+  let gate = v(xdut.xintegrator.gate)
+  let vth = v(vcc) - v(vthg)
+  let xcm = (v(xdut.x_p) + v(xdut.x_n)) / 2
+  write bw_$m.raw time out vin trka trkb gate vcc vth xcm
+end
+.endc
+.end

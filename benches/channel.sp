@@ -1,0 +1,42 @@
+Holdwin channel at full scale, 0.375 GHz (3/32 of 4 GS/s)
+.param stair=0 istep1=60u istep2=45u istep3=35u itrim=45u
+.include benches/stimulus.inc
+
+* full-scale input, 300 mVpp differential at the pins
+vsigp sigp 0 sin(0 0.15 375meg)
+vsign sign 0 sin(0 -0.15 375meg)
+
+.control
+set num_threads=1
+set filetype=binary
+
+* parked with no clock (coupling capacitors open at dc)
+op
+write noclock.raw all
+
+* stress at the longest window
+set trim_l1 = 40e-6
+set trim_l2 = 33e-6
+set trim_l3 = 28e-6
+set trim_target = 30e-12
+source benches/trim.ngs
+tran 1p 1.2n
+write long_window.raw all
+
+* main run at T_i = 20 ps
+set trim_l1 = 60e-6
+set trim_l2 = 45e-6
+set trim_l3 = 35e-6
+set trim_target = 20e-12
+source benches/trim.ngs
+tran 1p 9.4n
+let out = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let trka = v(xdut.trka_p) - v(xdut.trka_n)
+let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
+let gate = v(xdut.xintegrator.gate)
+let vth = v(vcc) - v(vthg)
+let isupply = -i(vcc)
+write channel.raw all
+.endc
+.end

@@ -1,0 +1,26 @@
+Holdwin input offset, zero input and then a +150 mV step for the gain
+.param stair=0 istep1=60u istep2=45u istep3=35u itrim=45u
+.include benches/stimulus.inc
+
+* step during the reset phase of period 6
+vsigp sigp 0 pwl(0 0 1.5n 0 1.52n 0.15)
+vsign sign 0 pwl(0 0 1.5n 0 1.52n -0.15)
+
+.control
+set num_threads=1
+set filetype=binary
+set trim_l1 = 60e-6
+set trim_l2 = 45e-6
+set trim_l3 = 35e-6
+set trim_target = 20e-12
+source benches/trim.ngs
+tran 1p 2.8n
+let out = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let trka = v(xdut.trka_p) - v(xdut.trka_n)
+let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
+let gate = v(xdut.xintegrator.gate)
+let vth = v(vcc) - v(vthg)
+write offset.raw time out vin trka trkb gate vcc vth
+.endc
+.end

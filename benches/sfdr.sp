@@ -1,0 +1,27 @@
+Holdwin SFDR, full-scale 1.9375 GHz (31/64 of 4 GS/s), 64 coherent held samples
+.param stair=0 istep1=60u istep2=45u istep3=35u itrim=45u
+.include benches/stimulus.inc
+
+* full-scale input, 300 mVpp differential at the pins
+vsigp sigp 0 sin(0 0.15 1.9375g)
+vsign sign 0 sin(0 -0.15 1.9375g)
+
+.control
+set num_threads=1
+set filetype=binary
+set trim_l1 = 60e-6
+set trim_l2 = 45e-6
+set trim_l3 = 35e-6
+set trim_target = 20e-12
+source benches/trim.ngs
+tran 1p 17.2n
+let out = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let trka = v(xdut.trka_p) - v(xdut.trka_n)
+let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
+let gate = v(xdut.xintegrator.gate)
+let vth = v(vcc) - v(vthg)
+let xcm = (v(xdut.x_p) + v(xdut.x_n)) / 2
+write sfdr.raw time out vin trka trkb gate vcc vth xcm
+.endc
+.end

@@ -1,0 +1,27 @@
+Holdwin window tuning range, itune at both ends of its range
+.param stair=0 istep1=60u istep2=45u istep3=35u itrim=45u
+.include benches/stimulus.inc
+vsigp sigp 0 0
+vsign sign 0 0
+
+.control
+set num_threads=1
+set filetype=binary
+foreach end short long
+  if $end eq short
+    alterparam itrim = 100u
+  else
+    alterparam itrim = 20u
+  end
+  reset
+  tran 1p 1.1n
+  let out = v(outp) - v(outn)
+  let vin = v(inp) - v(inn)
+  let trka = v(xdut.trka_p) - v(xdut.trka_n)
+  let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
+  let gate = v(xdut.xintegrator.gate)
+  let vth = v(vcc) - v(vthg)
+  write window_$end.raw time out vin trka trkb gate vcc vth
+end
+.endc
+.end

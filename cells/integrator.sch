@@ -1,0 +1,194 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {integration capacitors, four 55 fF units a node for a common-centroid array} -100 -560 0 0 0.25 0.25 {}
+T {reset: node switches to vcc carry the quads' 4 mA with about 0.3 V, the across switch equalises the pair} 600 -560 0 0 0.25 0.25 {}
+T {clamps hold x within a Vbe of vcc when the clock is missing and the quads are parked off} 1300 -560 0 0 0.25 0.25 {}
+T {npn13G2v followers see vcc - x + Vbe, up to 1.7 V; El 2.5 um keeps beta near 600 at 2 mA} -100 -60 0 0 0.25 0.25 {}
+T {1.2 mA follower tails slew 100 fF at 12 mV/ps, twice the steepest window ramp} -100 -30 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=x_p}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=x_n}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=rst_p}
+C {iopin.sym} -400 -510 0 0 {name=p4 lab=rst_n}
+C {iopin.sym} -400 -480 0 0 {name=p5 lab=outp}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=outn}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -400 -390 0 0 {name=p8 lab=vcc}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -480 0 0 {name=l1 lab=x_p}
+C {lab_pin.sym} -100 -420 0 0 {name=l2 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -20 -450 0 0 {name=CP2 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -20 -480 0 0 {name=l3 lab=x_p}
+C {lab_pin.sym} -20 -420 0 0 {name=l4 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 60 -450 0 0 {name=CP3 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 -480 0 0 {name=l5 lab=x_p}
+C {lab_pin.sym} 60 -420 0 0 {name=l6 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 140 -450 0 0 {name=CP4 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 140 -480 0 0 {name=l7 lab=x_p}
+C {lab_pin.sym} 140 -420 0 0 {name=l8 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 220 -450 0 0 {name=CN1 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 -480 0 0 {name=l9 lab=x_n}
+C {lab_pin.sym} 220 -420 0 0 {name=l10 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=CN2 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -480 0 0 {name=l11 lab=x_n}
+C {lab_pin.sym} 300 -420 0 0 {name=l12 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 -480 0 0 {name=l13 lab=x_n}
+C {lab_pin.sym} 380 -420 0 0 {name=l14 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 460 -450 0 0 {name=CN4 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 -480 0 0 {name=l15 lab=x_n}
+C {lab_pin.sym} 460 -420 0 0 {name=l16 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -450 0 0 {name=MRP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=15.2p as=16.7p pd=86u ps=96.7u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 660 -420 0 0 {name=l17 lab=x_p}
+C {lab_pin.sym} 620 -450 0 0 {name=l18 lab=gate}
+C {lab_pin.sym} 660 -480 0 0 {name=l19 lab=vcc}
+C {lab_pin.sym} 660 -450 0 0 {name=l20 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MRN l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=15.2p as=16.7p pd=86u ps=96.7u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 820 -420 0 0 {name=l21 lab=x_n}
+C {lab_pin.sym} 780 -450 0 0 {name=l22 lab=gate}
+C {lab_pin.sym} 820 -480 0 0 {name=l23 lab=vcc}
+C {lab_pin.sym} 820 -450 0 0 {name=l24 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -450 0 0 {name=MRA l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X ad=7.6p as=9.1p pd=43u ps=53.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 980 -420 0 0 {name=l25 lab=x_n}
+C {lab_pin.sym} 940 -450 0 0 {name=l26 lab=gate}
+C {lab_pin.sym} 980 -480 0 0 {name=l27 lab=x_p}
+C {lab_pin.sym} 980 -450 0 0 {name=l28 lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 1300 -450 0 0 {name=QCP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 -480 0 0 {name=l29 lab=vcc}
+C {lab_pin.sym} 1280 -450 0 0 {name=l30 lab=vcc}
+C {lab_pin.sym} 1320 -420 0 0 {name=l31 lab=x_p}
+C {lab_pin.sym} 1320 -450 0 0 {name=l32 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1450 -450 0 0 {name=QCN model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1470 -480 0 0 {name=l33 lab=vcc}
+C {lab_pin.sym} 1430 -450 0 0 {name=l34 lab=vcc}
+C {lab_pin.sym} 1470 -420 0 0 {name=l35 lab=x_n}
+C {lab_pin.sym} 1470 -450 0 0 {name=l36 lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -100 100 0 0 {name=QFP model=npn13G2v spiceprefix=X Nx=2 El=2.5}
+C {lab_pin.sym} -80 70 0 0 {name=l37 lab=vcc}
+C {lab_pin.sym} -120 100 0 0 {name=l38 lab=x_p}
+C {lab_pin.sym} -80 130 0 0 {name=l39 lab=outp}
+C {lab_pin.sym} -80 100 0 0 {name=l40 lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} 100 100 0 0 {name=QFN model=npn13G2v spiceprefix=X Nx=2 El=2.5}
+C {lab_pin.sym} 120 70 0 0 {name=l41 lab=vcc}
+C {lab_pin.sym} 80 100 0 0 {name=l42 lab=x_n}
+C {lab_pin.sym} 120 130 0 0 {name=l43 lab=outn}
+C {lab_pin.sym} 120 100 0 0 {name=l44 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} -100 250 0 0 {name=QTP model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} -80 220 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} -120 250 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} -80 280 0 0 {name=l47 lab=etp}
+C {lab_pin.sym} -80 250 0 0 {name=l48 lab=gnd}
+C {sg13g2_pr/rsil.sym} -80 360 0 0 {name=RTP w=1e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -80 330 0 0 {name=l49 lab=etp}
+C {lab_pin.sym} -80 390 0 0 {name=l50 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 100 250 0 0 {name=QTN model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 120 220 0 0 {name=l51 lab=outn}
+C {lab_pin.sym} 80 250 0 0 {name=l52 lab=vbn}
+C {lab_pin.sym} 120 280 0 0 {name=l53 lab=etn}
+C {lab_pin.sym} 120 250 0 0 {name=l54 lab=gnd}
+C {sg13g2_pr/rsil.sym} 120 360 0 0 {name=RTN w=1e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 330 0 0 {name=l55 lab=etn}
+C {lab_pin.sym} 120 390 0 0 {name=l56 lab=gnd}
+T {estimated wire loads} 300 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 300 120 0 0 {name=l57 lab=x_p}
+C {lab_pin.sym} 300 180 0 0 {name=l58 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 380 150 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 380 120 0 0 {name=l59 lab=x_n}
+C {lab_pin.sym} 380 180 0 0 {name=l60 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 460 150 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 460 120 0 0 {name=l61 lab=gate}
+C {lab_pin.sym} 460 180 0 0 {name=l62 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 540 150 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 540 120 0 0 {name=l63 lab=outp}
+C {lab_pin.sym} 540 180 0 0 {name=l64 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 620 150 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 620 120 0 0 {name=l65 lab=outn}
+C {lab_pin.sym} 620 180 0 0 {name=l66 lab=gnd}
+T {reset driver: a resistor-loaded npn13G2v pair swinging the gates from vcc to vcc - 0.95 V} 600 -60 0 0 0.25 0.25 {}
+T {its tail is vcc/2 across an rsil replica, so the swing is a resistor ratio times vcc and does not follow rsil} 600 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RREFT w=0.5e-6 l=296e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 70 0 0 {name=d1 lab=vcc}
+C {lab_pin.sym} 600 130 0 0 {name=d2 lab=bref}
+C {sg13g2_pr/npn13G2.sym} 600 250 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 220 0 0 {name=d3 lab=bref}
+C {lab_pin.sym} 580 250 0 0 {name=d4 lab=bref}
+C {lab_pin.sym} 620 280 0 0 {name=d5 lab=nd1}
+C {lab_pin.sym} 620 250 0 0 {name=d6 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 370 0 0 {name=d7 lab=nd1}
+C {lab_pin.sym} 580 400 0 0 {name=d8 lab=nd1}
+C {lab_pin.sym} 620 430 0 0 {name=d9 lab=nd2}
+C {lab_pin.sym} 620 400 0 0 {name=d10 lab=gnd}
+C {sg13g2_pr/rsil.sym} 620 520 0 0 {name=RREFB w=0.5e-6 l=296e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 490 0 0 {name=d11 lab=nd2}
+C {lab_pin.sym} 620 550 0 0 {name=d12 lab=gnd}
+T {Nx 3 matches the current density of the diodes, so its emitter sits at vcc/2} 760 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 250 0 0 {name=QREF model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 800 220 0 0 {name=d13 lab=pm}
+C {lab_pin.sym} 760 250 0 0 {name=d14 lab=bref}
+C {lab_pin.sym} 800 280 0 0 {name=d15 lab=sref}
+C {lab_pin.sym} 800 250 0 0 {name=d16 lab=gnd}
+C {sg13g2_pr/rsil.sym} 800 370 0 0 {name=RREF w=0.5e-6 l=296e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 340 0 0 {name=d17 lab=sref}
+C {lab_pin.sym} 800 400 0 0 {name=d18 lab=gnd}
+T {PMOS mirror 1 to 2, wide enough to keep QREF out of saturation at slow_cold} 940 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 100 0 0 {name=MM1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=8p as=8p pd=48u ps=48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 980 130 0 0 {name=d19 lab=pm}
+C {lab_pin.sym} 940 100 0 0 {name=d20 lab=pm}
+C {lab_pin.sym} 980 70 0 0 {name=d21 lab=vcc}
+C {lab_pin.sym} 980 100 0 0 {name=d22 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MM2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X ad=16p as=16p pd=96u ps=96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1120 130 0 0 {name=d23 lab=pd}
+C {lab_pin.sym} 1080 100 0 0 {name=d24 lab=pm}
+C {lab_pin.sym} 1120 70 0 0 {name=d25 lab=vcc}
+C {lab_pin.sym} 1120 100 0 0 {name=d26 lab=vcc}
+T {drops about 0.7 V so MM2 stays under 1.3 V drain to source} 1160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1120 250 0 0 {name=RDROP w=0.5e-6 l=85e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 220 0 0 {name=d27 lab=pd}
+C {lab_pin.sym} 1120 280 0 0 {name=d28 lab=md}
+T {NMOS tail 1 to 16: it keeps working with the 0.5 V left under the pair at slow_cold, where an npn tail saturates} 940 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 420 0 0 {name=MN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=2p as=2p pd=12u ps=12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 980 390 0 0 {name=d29 lab=md}
+C {lab_pin.sym} 940 420 0 0 {name=d30 lab=md}
+C {lab_pin.sym} 980 450 0 0 {name=d31 lab=gnd}
+C {lab_pin.sym} 980 420 0 0 {name=d32 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 420 0 0 {name=MNT l=0.13u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=30p as=30p pd=150u ps=150u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1120 390 0 0 {name=d33 lab=tail}
+C {lab_pin.sym} 1080 420 0 0 {name=d34 lab=md}
+C {lab_pin.sym} 1120 450 0 0 {name=d35 lab=gnd}
+C {lab_pin.sym} 1120 420 0 0 {name=d36 lab=gnd}
+T {npn13G2v pair: the off side sees up to 1.85 V, and Nx 8 El 5 keeps 10 mA out of quasi-saturation} 1300 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 1300 250 0 0 {name=QSA model=npn13G2v spiceprefix=X Nx=8 El=5.0}
+C {lab_pin.sym} 1320 220 0 0 {name=d37 lab=gate}
+C {lab_pin.sym} 1280 250 0 0 {name=d38 lab=rst_n}
+C {lab_pin.sym} 1320 280 0 0 {name=d39 lab=tail}
+C {lab_pin.sym} 1320 250 0 0 {name=d40 lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} 1450 250 0 0 {name=QSB model=npn13G2v spiceprefix=X Nx=8 El=5.0}
+C {lab_pin.sym} 1470 220 0 0 {name=d41 lab=pg}
+C {lab_pin.sym} 1430 250 0 0 {name=d42 lab=rst_p}
+C {lab_pin.sym} 1470 280 0 0 {name=d43 lab=tail}
+C {lab_pin.sym} 1470 250 0 0 {name=d44 lab=gnd}
+T {100 ohm sets about 0.95 V with the 9.6 mA tail} 1300 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1320 130 0 0 {name=RLOAD w=4e-6 l=55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 100 0 0 {name=d45 lab=vcc}
+C {lab_pin.sym} 1320 160 0 0 {name=d46 lab=gate}
+T {release assist: the current leaving the gate pulls pg down and turns MU on for the rising edge only} 1500 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1470 130 0 0 {name=RPG w=2e-6 l=28e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1470 100 0 0 {name=d47 lab=vcc}
+C {lab_pin.sym} 1470 160 0 0 {name=d48 lab=pg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MU l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X ad=4p as=4p pd=48u ps=48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1620 280 0 0 {name=d49 lab=gate}
+C {lab_pin.sym} 1580 250 0 0 {name=d50 lab=pg}
+C {lab_pin.sym} 1620 220 0 0 {name=d51 lab=vcc}
+C {lab_pin.sym} 1620 250 0 0 {name=d52 lab=vcc}
+C {sg13g2_pr/cap_cpara.sym} 1700 150 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 120 0 0 {name=d53 lab=tail}
+C {lab_pin.sym} 1700 180 0 0 {name=d54 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1780 150 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1780 120 0 0 {name=d55 lab=pg}
+C {lab_pin.sym} 1780 180 0 0 {name=d56 lab=gnd}

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import math
+from pathlib import Path
+
+import numpy as np
+
+import stress
+import waveforms
+from waveforms import MeasurementError
+
+
+def channel_figures(plot, frequency, count, skip):
+    periods = waveforms.find_periods(plot, skip, minimum=count)[:count]
+    centres = np.array([p.centre for p in periods])
+
+    # held samples against the input at the window centres
+    held = waveforms.held_samples(plot, periods)
+    vin = waveforms.value_at(plot.time, plot.vector("vin"), centres)
+    amplitude_out, phase_out, residual = waveforms.fit_sine(centres, held, frequency)
+    amplitude_in, phase_in, _ = waveforms.fit_sine(centres, vin, frequency)
+    if amplitude_in <= 0:
+        raise MeasurementError("input amplitude is zero")
+    noise_power = float(np.mean(residual ** 2))
+    if noise_power <= 0:
+        raise MeasurementError("fit residual is exactly zero")
+    sndr = 10 * math.log10(amplitude_out ** 2 / 2 / noise_power)
+    working = amplitude_out >= 0.25 * amplitude_in
+
+    # supply power over whole periods
+    start, stop = waveforms.captured_span(plot, periods)
+    current = waveforms.mean_over(plot.time, plot.vector("isupply"), start, stop)
+    supply = waveforms.mean_over(plot.time, plot.vector("vcc"), start, stop)
+
+    gaps = np.array([p.gap for p in periods])
+    return {
+        "function_sndr_db": sndr if working else 0.0,
+        "gain": waveforms.signed_ratio(amplitude_out, phase_out, amplitude_in, phase_in),
+        "ti_ps": float(np.mean([p.window for p in periods])) * 1e12,
+        "gap_ps": float(np.mean(gaps)) * 1e12,
+        "gap_min_ps": float(np.min(gaps)) * 1e12,
+        "gap_max_ps": float(np.max(gaps)) * 1e12,
+        "hold_to_reset_ps": min(p.hold_to_reset for p in periods) * 1e12,
+        "power_mw": current * supply * 1e3,
+    }
+
+
+def main():
+    arguments = waveforms.parser("Main function, timing, power and stress of the channel.")
+    arguments.add_argument("--freq", type=float, required=True, help="input frequency in Hz")
+    arguments.add_argument("--count", type=int, default=32, help="held samples to fit")
+    arguments.add_argument("--skip", type=int, default=0, help="settling periods to drop")
+    arguments.add_argument("--raw", default="channel.raw")
+    arguments.add_argument("--deck", default="run.sp")
+    arguments.add_argument("--cells", default="cells.spice")
+    arguments.add_argument("--vbc-cell", default="switch")
+    arguments.add_argument("--also", action="append", default=[],
+                           help="more raw files (an operating point too) whose device voltages count")
+    options = arguments.parse_args()
+
+    folder = Path(options.dir)
+    plot = waveforms.read_raw(folder / options.raw)
+    figures = channel_figures(plot, options.freq, options.count, options.skip)
+    devices = stress.read_devices(folder / options.deck, folder / options.cells)
+    stress_values, locations = stress.stress_figures(plot, devices, options.vbc_cell)
+
+    # largest device voltages over every run of the bench
+    for name in options.also:
+        other = waveforms.read_raw(folder / name, single_point=True)
+        values, places = stress.stress_figures(other, devices, options.vbc_cell)
+        for figure, value in values.items():
+            if value > stress_values[figure]:
+                stress_values[figure] = value
+                locations[figure] = f"{places[figure]} in {name}"
+    figures.update(stress_values)
+    waveforms.emit(options.view, figures, locations=locations)
+
+
+if __name__ == "__main__":
+    waveforms.run(main)

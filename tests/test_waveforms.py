@@ -1,0 +1,176 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(CASES))
+
+import synthetic  # noqa: E402
+import waveforms  # noqa: E402
+from waveforms import MeasurementError  # noqa: E402
+
+RUN = CASES / "ngspice_run"
+NOISE = CASES / "ngspice_noise"
+PS = 1e-12
+
+
+# raw files written by ngspice
+
+def test_binary_raw_names_follow_ngspice():
+    plot = waveforms.read_raw(RUN / "channel.raw")
+    # v(gate), v(vcc), i(isupply) and v(xdut.xsw.c1) in the file
+    for name in ("out", "vin", "trka", "trkb", "gate", "vcc", "vth", "isupply",
+                 "xdut.b9", "xdut.xsw.c1", "xdut.xint.d2", "tp"):
+        assert name in plot
+    assert plot.scale == "time"
+    assert np.allclose(plot.vector("vth"), 0.45)
+    assert np.allclose(plot.vector("vcc"), 2.5)
+    assert np.allclose(plot.vector("xdut.xsw.c1"), 1.6)
+
+
+def test_ascii_raw_matches_binary():
+    binary = waveforms.read_raw(RUN / "channel.raw")
+    ascii = waveforms.read_raw(RUN / "channel_ascii.raw")
+    for name in ("time", "out", "vin", "trka", "trkb", "gate", "vth"):
+        assert np.allclose(ascii.vector(name), binary.vector(name), rtol=1e-12, atol=1e-15)
+
+
+def test_noise_raw_with_plot_prefix():
+    gap = waveforms.read_raw(NOISE / "noise_gap.raw")
+    assert gap.scale == "frequency"
+    density = gap.vector("onoise_spectrum")
+    # 1 kohm at 27 C
+    assert np.allclose(density, math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3), rtol=1e-3)
+
+
+def test_periods_of_ngspice_run():
+    plot = waveforms.read_raw(RUN / "channel.raw")
+    periods = waveforms.find_periods(plot)
+    assert len(periods) == 4
+    for k, period in enumerate(periods):
+        base = k * 250 * PS
+        assert period.release == pytest.approx(base + 20 * PS, abs=0.2 * PS)
+        assert period.b_off == pytest.approx(base + 25 * PS, abs=0.2 * PS)
+        assert period.a_off == pytest.approx(base + 45 * PS, abs=0.2 * PS)
+        assert period.reset_on == pytest.approx(base + 190 * PS, abs=0.2 * PS)
+        assert period.b_on == pytest.approx(base + 205 * PS, abs=0.2 * PS)
+        assert period.a_on == pytest.approx(base + 215 * PS, abs=0.2 * PS)
+    held = waveforms.held_samples(plot, periods)
+    times = np.array([p.a_off for p in periods]) + 50 * PS
+    assert np.allclose(held, 0.02 + 0.08 * np.sin(2 * np.pi * 1e9 * times - np.radians(21.6)), atol=2e-4)
+
+
+def test_truncated_binary_fails(tmp_path):
+    data = (RUN / "channel.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-100])
+    with pytest.raises(MeasurementError, match="cut short"):
+        waveforms.read_raw(tmp_path / "cut.raw")
+
+
+def test_garbled_header_fails(tmp_path):
+    text = (RUN / "channel_ascii.raw").read_text().replace("No. Points: ", "No. Points: x")
+    (tmp_path / "bad.raw").write_text(text)
+    with pytest.raises(MeasurementError, match="garbled"):
+        waveforms.read_raw(tmp_path / "bad.raw")
+
+
+def test_garbled_ascii_value_fails(tmp_path):
+    lines = (RUN / "channel_ascii.raw").read_text().splitlines()
+    index = lines.index("Values:") + 3
+    lines[index] = "\t0.12.5"
+    (tmp_path / "bad.raw").write_text("\n".join(lines))
+    with pytest.raises(MeasurementError, match="unparsable"):
+        waveforms.read_raw(tmp_path / "bad.raw")
+
+
+def test_missing_file_and_vector_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        waveforms.read_raw(tmp_path / "none.raw")
+    plot = waveforms.read_raw(RUN / "channel_ascii.raw")
+    with pytest.raises(MeasurementError, match="isupply"):
+        plot.vector("isupply")
+
+
+def test_nan_vector_fails():
+    plot = waveforms.read_raw(RUN / "channel_ascii.raw")
+    plot.vectors["out"][5] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        plot.vector("out")
+
+
+def test_own_writer_round_trip(tmp_path):
+    plot = synthetic.channel_plot(synthetic.event_table(2), lambda t: np.sin(1e9 * t), step=1e-12)
+    for binary in (True, False):
+        synthetic.write_raw(tmp_path / "x.raw", plot, binary=binary)
+        again = waveforms.read_raw(tmp_path / "x.raw")
+        assert np.allclose(again.vector("vin"), plot.vector("vin"))
+
+
+# scalars from run.log
+
+def test_scalars_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\ngm_d    =   1.234e-12\nti_ps = 20 targ= 1e-10 trig= 8e-11\n"
+                   "ti_ps = 21.5\nGain = -0.8\n")
+    values = waveforms.read_scalars(log, ["gm_d", "ti_ps", "gain"])
+    assert values == {"gm_d": 1.234e-12, "ti_ps": 21.5, "gain": -0.8}
+
+
+def test_scalars_from_ngspice_log():
+    values = waveforms.read_scalars(RUN / "run.log", ["gm_d", "c_node"])
+    assert values["gm_d"] == pytest.approx(1.1e-2)
+    assert values["c_node"] == pytest.approx(1.4e-13)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gm_d = 1e-3\n", "missing"),
+    ("gm_d = 1e-3\ngain = abc\n", "unparsable"),
+    ("gm_d = 1e-3\ngain = nan\n", "nan"),
+    ("gm_d = 1e-3\ngain =\n", "unparsable"),
+])
+def test_bad_scalars_fail(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        waveforms.read_scalars(log, ["gm_d", "gain"])
+
+
+# events
+
+def test_events_with_partial_periods_and_skip():
+    events = synthetic.event_table(5, start=-100 * PS)
+    plot = synthetic.channel_plot(events, lambda t: 0 * t)
+    periods = waveforms.find_periods(plot)
+    # the first period has lost its release and B off before t = 0
+    assert len(periods) == 4
+    assert periods[0].release == pytest.approx(170 * PS)
+    skipped = waveforms.find_periods(plot, skip=2)
+    assert skipped[0].release == pytest.approx(670 * PS)
+    with pytest.raises(MeasurementError, match="complete periods"):
+        waveforms.find_periods(plot, skip=2, minimum=3)
+
+
+def test_swapped_quads_break_event_order():
+    events = synthetic.event_table(3)
+    plot = synthetic.channel_plot(events, lambda t: 0 * t)
+    plot.vectors["trka"], plot.vectors["trkb"] = plot.vectors["trkb"], plot.vectors["trka"]
+    with pytest.raises(MeasurementError, match="quad A off .* where quad B off was expected"):
+        waveforms.find_periods(plot)
+
+
+def test_inverted_gate_breaks_event_order():
+    plot = synthetic.channel_plot(synthetic.event_table(3), lambda t: 0 * t)
+    plot.vectors["gate"] = 2 * 2.05 - plot.vectors["gate"]
+    with pytest.raises(MeasurementError):
+        waveforms.find_periods(plot)
+
+
+def test_window_mean_on_uneven_steps():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    signal = time.copy()
+    assert waveforms.mean_over(time, signal, 0.5, 3.5) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        waveforms.mean_over(time, signal, 3.0, 5.0)
