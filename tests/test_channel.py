@@ -8,6 +8,7 @@ import pytest
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
+import ngspice_cases  # noqa: E402
 
 import synthetic  # noqa: E402
 import channel  # noqa: E402
@@ -80,7 +81,7 @@ def test_too_few_periods_fail():
 
 def test_ngspice_run_figures():
     import waveforms
-    plot = waveforms.read_raw(CASES / "ngspice_run" / "channel.raw")
+    plot = waveforms.read_raw(ngspice_cases.run_folder() / "channel.raw")
     figures = channel.channel_figures(plot, 1e9, 4, skip=0)
     assert figures["gain"] == pytest.approx(0.8, rel=5e-3)
     assert figures["ti_ps"] == pytest.approx(20.0, abs=0.2)
@@ -97,7 +98,7 @@ def run_script(*arguments):
 
 
 def test_command_line_on_ngspice_run():
-    result = run_script("--freq", "1e9", "--count", "4", "--dir", str(CASES / "ngspice_run"))
+    result = run_script("--freq", "1e9", "--count", "4", "--dir", str(ngspice_cases.run_folder()))
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "# figures from the schematic"

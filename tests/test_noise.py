@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 CASES = Path(__file__).parent / "cases"
-NOISE = CASES / "ngspice_noise"
 sys.path.insert(0, str(CASES))
+import ngspice_cases  # noqa: E402
+NOISE = ngspice_cases.noise_folder()
 
 import synthetic  # noqa: E402,F401
 import noise  # noqa: E402

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 CASES = Path(__file__).parent / "cases"
-RUN = CASES / "ngspice_run"
 sys.path.insert(0, str(CASES))
+import ngspice_cases  # noqa: E402
+RUN = ngspice_cases.run_folder()
 
 import synthetic  # noqa: E402,F401
 import stress  # noqa: E402

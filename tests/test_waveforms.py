@@ -7,13 +7,14 @@ import pytest
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
+import ngspice_cases  # noqa: E402
 
 import synthetic  # noqa: E402
 import waveforms  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
-RUN = CASES / "ngspice_run"
-NOISE = CASES / "ngspice_noise"
+RUN = ngspice_cases.run_folder()
+NOISE = ngspice_cases.noise_folder()
 PS = 1e-12
 
 

@@ -1,5 +1,5 @@
 event and stress probe written by ngspice for the reader tests
-.include /tmp/dev/hdr_typ.spice
+.include header.spice
 .include cells.spice
 
 * supply, 250 ohm load draws 10 mA
