@@ -1,5 +1,5 @@
 Holdwin hold time and droop, input alternating +-150 mV from period to period
-.param stair=0 istep1=60u istep2=45u istep3=35u itrim=45u
+.param stair=0 istep1=40u istep2=28u istep3=20u itrim=26u
 .include benches/stimulus.inc
 
 * square input at half the sample rate, its edges inside the reset phase
@@ -9,9 +9,9 @@ vsign sign 0 pwl(0 0 10p -0.15 200p -0.15 220p 0.15 450p 0.15 470p -0.15 700p -0
 .control
 set num_threads=1
 set filetype=binary
-set trim_l1 = 60e-6
-set trim_l2 = 45e-6
-set trim_l3 = 35e-6
+set trim_l1 = 40e-6
+set trim_l2 = 28e-6
+set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs
 tran 1p 4.2n

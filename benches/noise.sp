@@ -60,13 +60,13 @@ let gm_d = abs(v(nout) / (v(inp) - v(inn)))
 print gm_d
 
 noise v(nout) vsig dec 20 10meg 500g
-setplot noise1
+setplot previous
 write noise_window.raw frequency onoise_spectrum
 
 alterparam b_state = 1
 reset
 noise v(nout) vsig dec 20 10meg 500g
-setplot noise2
+setplot previous
 write noise_gap.raw frequency onoise_spectrum
 .endc
 .end

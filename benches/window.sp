@@ -1,5 +1,5 @@
 Holdwin window tuning range, itune at both ends of its range
-.param stair=0 istep1=60u istep2=45u istep3=35u itrim=45u
+.param stair=0 istep1=40u istep2=28u istep3=20u itrim=26u
 .include benches/stimulus.inc
 vsigp sigp 0 0
 vsign sign 0 0
@@ -7,11 +7,11 @@ vsign sign 0 0
 .control
 set num_threads=1
 set filetype=binary
-foreach end short long
-  if $end eq short
-    alterparam itrim = 100u
+foreach side short long
+  if $side eq short
+    alterparam itrim = 100e-6
   else
-    alterparam itrim = 20u
+    alterparam itrim = 15e-6
   end
   reset
   tran 1p 1.1n
@@ -21,7 +21,7 @@ foreach end short long
   let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
   let gate = v(xdut.xintegrator.gate)
   let vth = v(vcc) - v(vthg)
-  write window_$end.raw time out vin trka trkb gate vcc vth
+  write window_$side.raw time out vin trka trkb gate vcc vth
 end
 .endc
 .end

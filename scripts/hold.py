@@ -9,7 +9,8 @@ from waveforms import MeasurementError
 BAND = 15e-3
 SETTLE = 10e-12
 DROOP_END = 110e-12
-RESET_MARGIN = 20e-12
+# the reset gate falls over tens of ps, so the output is followed well past the reset turning on
+RESET_MARGIN = 80e-12
 FULL_SCALE = 0.3
 MINIMUM_PERIODS = 4
 

@@ -275,25 +275,42 @@ def event_times(plot):
 
 
 def find_periods(plot, skip=0, minimum=1):
-    """Complete periods in event order, after dropping `skip` settling periods."""
+    """Complete periods, each anchored on quad B turning off, after dropping `skip` settling periods.
+
+    The reset may be released a little after quad B turns off (a negative gap), and it may turn
+    on after quad B turns back on, so only the order that defines the window and the hold is enforced.
+    """
     events = event_times(plot)
-    stream = sorted((t, kind) for kind, times in events.items() for t in times)
-    first = next((i for i, (_, kind) in enumerate(stream) if kind == "release"), None)
-    if first is None:
-        raise MeasurementError(f"{plot.path}: the reset is never released")
+    period_guess = np.median(np.diff(events["b_off"])) if len(events["b_off"]) > 1 else np.inf
+
+    def first_after(kind, t):
+        later = events[kind][events[kind] > t]
+        return later[0] if len(later) else None
 
     periods = []
-    current = {}
-    for t, kind in stream[first:]:
-        expected = EVENT_ORDER[len(current)]
-        if kind != expected:
+    for index, b_off in enumerate(events["b_off"]):
+        a_off = first_after("a_off", b_off)
+        if a_off is None:
+            break
+        next_b_off = events["b_off"][index + 1] if index + 1 < len(events["b_off"]) else np.inf
+        if a_off >= next_b_off:
+            raise MeasurementError(f"{plot.path}: {EVENT_TEXT['b_off']} at {b_off * 1e12:.2f} ps "
+                                   f"has no {EVENT_TEXT['a_off']} before the next one")
+        earlier = events["release"][events["release"] < a_off]
+        if not len(earlier):
+            continue
+        release = earlier[-1]
+        reset_on = first_after("reset_on", a_off)
+        b_on = first_after("b_on", a_off)
+        a_on = first_after("a_on", b_on) if b_on is not None else None
+        if reset_on is None or b_on is None or a_on is None:
+            break
+        period = Period(release, b_off, a_off, reset_on, b_on, a_on)
+        if abs(period.gap) > 0.2 * period_guess or period.window >= b_on - a_off or reset_on >= next_b_off:
             raise MeasurementError(
-                f"{plot.path}: {EVENT_TEXT[kind]} at {t * 1e12:.2f} ps where "
-                f"{EVENT_TEXT[expected]} was expected")
-        current[kind] = t
-        if len(current) == len(EVENT_ORDER):
-            periods.append(Period(**current))
-            current = {}
+                f"{plot.path}: events out of order near {b_off * 1e12:.2f} ps (gap "
+                f"{period.gap * 1e12:.1f} ps, window {period.window * 1e12:.1f} ps)")
+        periods.append(period)
 
     periods = periods[skip:]
     if len(periods) < minimum:

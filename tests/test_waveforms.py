@@ -158,7 +158,7 @@ def test_swapped_quads_break_event_order():
     events = synthetic.event_table(3)
     plot = synthetic.channel_plot(events, lambda t: 0 * t)
     plot.vectors["trka"], plot.vectors["trkb"] = plot.vectors["trkb"], plot.vectors["trka"]
-    with pytest.raises(MeasurementError, match="quad A off .* where quad B off was expected"):
+    with pytest.raises(MeasurementError, match="out of order"):
         waveforms.find_periods(plot)
 
 
