@@ -22,13 +22,18 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist --netlist_filename $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit $*"; rm -f $@; exit 1; }
 
+TYP_BANDWIDTH := build/typ/spec/bandwidth/typ
+
 typ: netlist
 	signoff sim $(CONFIG) channel bandwidth --corner typ --out build/typ
-	python3 scripts/plot_window_response.py build/typ/spec/bandwidth/typ/bandwidth.csv --from-log build/typ/spec/bandwidth/typ/run.log -o doc/window_response.png
+	python3 scripts/plot_window_response.py $(TYP_BANDWIDTH)/bandwidth.csv \
+		--ti-ps "$$(awk '$$1 == "ti_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
+		--t-edge-ps "$$(awk '$$1 == "t_edge_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
+		-o doc/window_response.png
 
 corners: netlist
 	@test -n "$(SELECTED)" || { echo "no corner matches CORNER=$(CORNER) TEMP=$(TEMP)"; exit 1; }
-	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(eval) ,$(comma),$(SELECTED)) --samples 0 --out build/corners
+	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(SELECTED))) --samples 0 --out build/corners
 
 mc: netlist
 	signoff sim $(CONFIG) offset --corner typ --samples 30 --out build/mc
@@ -44,3 +49,5 @@ clean:
 	rm -rf build
 
 comma := ,
+empty :=
+space := $(empty) $(empty)

@@ -48,16 +48,23 @@ iprobe 0 x_p2 dc 0 ac 1
 set num_threads=1
 set filetype=binary
 
-* node capacitance from the admittance at 10 GHz
-ac lin 1 10g 10g
-let c_node = imag(1 / v(x_p2)) / (2 * pi * 10e9)
-let c_node_ff = c_node * 1e15
+* transconductance in the window state at 100 MHz, node capacitance from the admittance at 10 GHz (points at 0.1, 1 and 10 GHz)
+ac dec 1 100meg 10g
+let current_out = v(nout)
+let voltage_in = v(inp) - v(inn)
+let admittance = 1 / v(x_p2)
+let gm_d = abs(current_out[0] / voltage_in[0])
+let c_node_ff = imag(admittance[2]) / (2 * pi * 10e9) * 1e15
+print gm_d
 print c_node_ff
 
-* transconductance in the window state at 100 MHz
-ac lin 1 100meg 100meg
-let gm_d = abs(v(nout) / (v(inp) - v(inn)))
-print gm_d
+* the trimmed window, and the upper bound of the gap that the channel bench holds
+let ti_ps = 20
+let gap_ps = 7
+let gain = gm_d * ti_ps * 1e-12 / (c_node_ff * 1e-15)
+print ti_ps
+print gap_ps
+print gain
 
 noise v(nout) vsig dec 20 10meg 500g
 setplot previous

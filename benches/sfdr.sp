@@ -14,7 +14,7 @@ set trim_l2 = 28e-6
 set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs
-tran 1p 17.2n
+tran 1p 17.6n
 let out = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let trka = v(xdut.trka_p) - v(xdut.trka_n)

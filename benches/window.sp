@@ -7,21 +7,28 @@ vsign sign 0 0
 .control
 set num_threads=1
 set filetype=binary
-foreach side short long
-  if $side eq short
-    alterparam itrim = 100e-6
-  else
-    alterparam itrim = 15e-6
-  end
-  reset
-  tran 1p 1.1n
-  let out = v(outp) - v(outn)
-  let vin = v(inp) - v(inn)
-  let trka = v(xdut.trka_p) - v(xdut.trka_n)
-  let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
-  let gate = v(xdut.xintegrator.gate)
-  let vth = v(vcc) - v(vthg)
-  write window_$side.raw time out vin trka trkb gate vcc vth
-end
+* shortest window at the top of the itune range
+alterparam itrim = 50e-6
+reset
+tran 1p 1.1n
+let out = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let trka = v(xdut.trka_p) - v(xdut.trka_n)
+let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
+let gate = v(xdut.xintegrator.gate)
+let vth = v(vcc) - v(vthg)
+write window_short.raw time out vin trka trkb gate vcc vth
+
+* longest window at the bottom of the itune range
+alterparam itrim = 15e-6
+reset
+tran 1p 1.1n
+let out = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let trka = v(xdut.trka_p) - v(xdut.trka_n)
+let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
+let gate = v(xdut.xintegrator.gate)
+let vth = v(vcc) - v(vthg)
+write window_long.raw time out vin trka trkb gate vcc vth
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,7 @@ from waveforms import MeasurementError
 
 BOLTZMANN = 1.380649e-23
 SCALARS = ("gm_d", "ti_ps", "gap_ps", "c_node_ff", "temp_c", "gain")
+DECK_SCALARS = ("gm_d", "ti_ps", "gap_ps", "c_node_ff", "gain")
 
 
 def charge_variance(plot, duration):
@@ -42,6 +44,22 @@ def noise_figures(window_plot, gap_plot, scalars):
     }
 
 
+def read_scalars(log):
+    """The deck's scalars; the temperature comes from the log or else from the corner signoff runs."""
+    try:
+        return waveforms.read_scalars(log, SCALARS)
+    except MeasurementError:
+        scalars = waveforms.read_scalars(log, DECK_SCALARS)
+    corner = os.environ.get("SIGNOFF_TEMP")
+    if corner is None:
+        raise MeasurementError(f"{log}: scalar 'temp_c' is missing and SIGNOFF_TEMP is not set")
+    try:
+        scalars["temp_c"] = float(corner)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP '{corner}' is not a number") from None
+    return scalars
+
+
 def main():
     arguments = waveforms.parser("Input-referred noise estimate from .noise.")
     options = arguments.parse_args()
@@ -49,7 +67,7 @@ def main():
     folder = Path(options.dir)
     window_plot = waveforms.read_raw(folder / "noise_window.raw")
     gap_plot = waveforms.read_raw(folder / "noise_gap.raw")
-    scalars = waveforms.read_scalars(folder / "run.log", SCALARS)
+    scalars = read_scalars(folder / "run.log")
     waveforms.emit(options.view, noise_figures(window_plot, gap_plot, scalars), notes=[
         "estimate from .noise: switch output current noise in the window and gap states, "
         "weighted by sinc squared, plus reset kT/C; not a periodic noise analysis",

@@ -1,0 +1,39 @@
+Design notes
+============
+
+These notes keep each design failure met while the first cut of Holdwin was built, with its cause and the fix. The figures come from schematic runs at the corner named.
+
+Output followers in high injection
+----------------------------------
+
+The first output followers were npn13G2v with a 1 um emitter. At 2 mA such a device runs in high injection with a current gain near 9, and its base current of 230 uA discharged the integration nodes by 36 mV over the hold at typ. The followers now use two 2.5 um emitters (Nx 2, El 2.5), whose current gain is near 600 at the same current, and the tails were cut to 1.2 mA.
+
+AC-coupled sources started at the wrong level
+---------------------------------------------
+
+A pulse source starts at its first value, so the operating point charged the clock coupling capacitors to -250 mV and +250 mV. The clock at the pins then sat 500 mV off centre for several nanoseconds and never crossed zero. Every AC-coupled source in the benches now starts at its mean: the clock and the square input are repeating PWL sources that begin at zero, and the sine inputs start at zero phase.
+
+Gm pair saturation at slow_cold
+-------------------------------
+
+With the quad drive rail at vcc - 0.4 V and vcmi at Vbe + 0.4 V, the gm pair reached 0.44 V of forward base-collector voltage at slow_cold with a full-scale input. The rail was raised to about vcc - 0.32 V, vcmi was lowered by 80 mV with a resistor in its follower, and the gm tails were reduced to 140 ohm for 1.8 mA a side. The gm pair then stays under 0.26 V and the quads under 0.25 V at slow_cold with ideal timing.
+
+Quad drive rail
+---------------
+
+The plan puts the quad drive rail at 2 Vbe + 0.2 V. That rail must source the constant current of the delay output stages, and an npn follower for it would need its base above vcc. The rail is instead a resistor from vcc that carries the constant output-stage current, so it sits a fixed drop under vcc. Because the rail follows vcc, the off side of each quad can go straight to vcc: those transistors then see 0.3 V + Vbe, under 1.5 V at every corner.
+
+Reset driver, first cut
+-----------------------
+
+The first reset driver used an npn13G2v pair with eight 2.5 um emitters at 13 mA. With only 0.8 to 0.9 V across it, that device quasi-saturated and released the reset 52 ps (fast_hot) to 120 ps (fast_cold) after the clock. A second cut with ten 5 um emitters and 2 mA sinks on the follower outputs released in time at every corner but drew 22 mA, which breaks the 100 mW limit of the channel. A push-pull driver with a PMOS pull-up failed because an sg13_lv PMOS gives only 75 to 100 uA/um at the available overdrive, so a fast release needs a pull-up as large as the load. The driver in the schematic is the third cut: eight 5 um emitters at 9.6 mA with a 100 ohm load, and a 40 um PMOS that reuses the current leaving the gate to help the release edge.
+
+Gap between the reset release and quad B
+----------------------------------------
+
+The reset path (clock buffer, follower, driver) is shorter than the quad B path (clock buffer, delay_b), so the reset was released 14 ps before quad B turned off at typ and 19 to 25 ps before at the slow corners. The common-mode ramp of 4 mA over that gap then pulled the integration nodes under the saturation limit of the quads. Resistors in series with the driver bases delayed the release but delayed the turn-on edge too, which shortened the reset. The fix kept is an asymmetric pair of follower sinks in the clock buffer: the rst_n sink carries 1 mA instead of 1.85 mA, so only the falling edge that releases the reset is slowed. The gap at typ moved from 14 ps to 7 ps. The spread over corners remains, because delay_b slows by about 25 ps from fast_cold to slow_hot while the reset path slows by about 10 ps.
+
+Post scripts ran in the wrong folder
+------------------------------------
+
+The sign-off tool starts a bench's post script in the project's root, not in the run folder, so the scripts found no raw file. The scripts now take the run folder from SIGNOFF_DIR.
