@@ -1,5 +1,5 @@
 Holdwin large-signal bandwidth, full-scale sines at M/16 of 4 GS/s
-.param stair=0 istep1=40u istep2=28u istep3=20u itrim=26u fin=750meg
+.param stair=0 istep1=34u istep2=26u istep3=20u itrim=26u fin=750meg
 .include benches/stimulus.inc
 
 * full-scale input, 300 mVpp differential at the pins
@@ -9,8 +9,8 @@ vsign sign 0 sin(0 -0.15 {fin})
 .control
 set num_threads=1
 set filetype=binary
-set trim_l1 = 40e-6
-set trim_l2 = 28e-6
+set trim_l1 = 34e-6
+set trim_l2 = 26e-6
 set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs

@@ -1,5 +1,5 @@
 Holdwin channel at full scale, 0.375 GHz (3/32 of 4 GS/s)
-.param stair=0 istep1=40u istep2=28u istep3=20u itrim=26u
+.param stair=0 istep1=34u istep2=26u istep3=20u itrim=26u
 .include benches/stimulus.inc
 
 * full-scale input, 300 mVpp differential at the pins
@@ -15,17 +15,17 @@ op
 write noclock.raw all
 
 * stress at the longest window
-set trim_l1 = 28e-6
-set trim_l2 = 21e-6
-set trim_l3 = 16e-6
+set trim_l1 = 24e-6
+set trim_l2 = 19e-6
+set trim_l3 = 15e-6
 set trim_target = 30e-12
 source benches/trim.ngs
 tran 1p 1.2n
 write long_window.raw all
 
 * main run at T_i = 20 ps
-set trim_l1 = 40e-6
-set trim_l2 = 28e-6
+set trim_l1 = 34e-6
+set trim_l2 = 26e-6
 set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs

@@ -1,5 +1,5 @@
 Holdwin hold time and droop, input alternating +-150 mV from period to period
-.param stair=0 istep1=40u istep2=28u istep3=20u itrim=26u
+.param stair=0 istep1=34u istep2=26u istep3=20u itrim=26u
 .include benches/stimulus.inc
 
 * square input at half the sample rate, its edges inside the reset phase
@@ -9,8 +9,8 @@ vsign sign 0 pwl(0 0 10p -0.15 200p -0.15 220p 0.15 450p 0.15 470p -0.15 700p -0
 .control
 set num_threads=1
 set filetype=binary
-set trim_l1 = 40e-6
-set trim_l2 = 28e-6
+set trim_l1 = 34e-6
+set trim_l2 = 26e-6
 set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs

@@ -4,7 +4,9 @@ Holdwin input-referred noise estimate from .noise, quads held in the window and 
 * window and gap states: delay_a always on, delay_b off (window) or on (gap)
 vcc vcc 0 {vdd}
 iiref vcc iref 100u
-iitune vcc itune 45u
+iitune vcc itune 26u
+riref vcc iref 10meg
+ritune vcc itune 10meg
 xbias iref itune vbn vtune vcmi vquad vcc 0 bias
 vaon ain_p 0 {vin_on}
 vaoff ain_n 0 {vin_off}
@@ -33,7 +35,9 @@ hout nout 0 poly(2) vmp vmn 0 1 -1
 * hold state for the node capacitance: clock parked, quads off
 xbias2 iref2 itune2 vbn2 vtune2 vcmi2 vquad2 vcc 0 bias
 iiref2 vcc iref2 100u
-iitune2 vcc itune2 45u
+iitune2 vcc itune2 26u
+riref2 vcc iref2 10meg
+ritune2 vcc itune2 10meg
 xclkbuf2 0 0 clk_p2 clk_n2 rst_p2 rst_n2 vbn2 vcc 0 clkbuf
 xdelay_a2 clk_n2 clk_p2 trka_p2 trka_n2 vtune2 vquad2 vcc 0 delay
 xdelay_b2 clk_n2 clk_p2 trkb_p2 trkb_n2 vbn2 vquad2 vcc 0 delay

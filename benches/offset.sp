@@ -1,5 +1,5 @@
 Holdwin input offset, zero input and then a +150 mV step for the gain
-.param stair=0 istep1=40u istep2=28u istep3=20u itrim=26u
+.param stair=0 istep1=34u istep2=26u istep3=20u itrim=26u
 .include benches/stimulus.inc
 
 * step during the reset phase of period 6
@@ -9,8 +9,8 @@ vsign sign 0 pwl(0 0 1.5n 0 1.52n -0.15)
 .control
 set num_threads=1
 set filetype=binary
-set trim_l1 = 40e-6
-set trim_l2 = 28e-6
+set trim_l1 = 34e-6
+set trim_l2 = 26e-6
 set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs

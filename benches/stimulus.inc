@@ -1,7 +1,10 @@
 * supply and references
 vcc vcc 0 {vdd}
 iiref vcc iref 100u
-bitune vcc itune i = {stair} ? (time < 360p ? {istep1} : (time < 610p ? {istep2} : {istep3})) : {itrim}
+* the system's reference sources, with 10 Mohm of output resistance; ideal ones leave the reference diodes without a start for the operating point
+riref vcc iref 10meg
+ritune vcc itune 10meg
+bitune vcc itune i = {stair} ? (time < 610p ? {istep1} : (time < 1110p ? {istep2} : {istep3})) : {itrim}
 
 * clock, 500 mVpp differential from 50 ohm per side, 20 ps 20-80 % edges, ac-coupled
 * each period starts at the rising crossing, and the source starts at its mean so the coupling capacitors start charged right

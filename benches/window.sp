@@ -1,5 +1,5 @@
 Holdwin window tuning range, itune at both ends of its range
-.param stair=0 istep1=40u istep2=28u istep3=20u itrim=26u
+.param stair=0 istep1=34u istep2=26u istep3=20u itrim=26u
 .include benches/stimulus.inc
 vsigp sigp 0 0
 vsign sign 0 0
@@ -10,7 +10,7 @@ set filetype=binary
 * shortest window at the top of the itune range
 alterparam itrim = 50e-6
 reset
-tran 1p 1.1n
+tran 1p 1.35n
 let out = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let trka = v(xdut.trka_p) - v(xdut.trka_n)
@@ -22,7 +22,7 @@ write window_short.raw time out vin trka trkb gate vcc vth
 * longest window at the bottom of the itune range
 alterparam itrim = 15e-6
 reset
-tran 1p 1.1n
+tran 1p 1.35n
 let out = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let trka = v(xdut.trka_p) - v(xdut.trka_n)

@@ -89,20 +89,20 @@ C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l43 lab=esp}
 C {lab_pin.sym} 620 0 0 0 {name=l44 lab=gnd}
 T {npn13G2v because its collector sits one vbe under vcc} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RSP w=2u l=39u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RSP w=2u l=50u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l45 lab=esp}
 C {lab_pin.sym} 800 30 0 0 {name=l46 lab=gnd}
-T {2 mA, sized for the driver base charge} 740 50 0 0 0.2 0.2 {}
+T {about 1.3 mA: the slower rst_p fall delays the reset turn-on and pays for the rst_n sink} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 1000 0 0 0 {name=QSN model=npn13G2v spiceprefix=X Nx=1 El=1.0}
 C {lab_pin.sym} 1020 -30 0 0 {name=l47 lab=rst_n}
 C {lab_pin.sym} 980 0 0 0 {name=l48 lab=vbn}
 C {lab_pin.sym} 1020 30 0 0 {name=l49 lab=esn}
 C {lab_pin.sym} 1020 0 0 0 {name=l50 lab=gnd}
 T {npn13G2v because its collector sits one vbe under vcc} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 250 0 0 {name=RSN w=2u l=70u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 250 0 0 {name=RSN w=2u l=18u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 0 {name=l51 lab=esn}
 C {lab_pin.sym} 0 280 0 0 {name=l52 lab=gnd}
-T {1 mA on the rst_n side only: its slower fall delays the reset release by about 8 ps and leaves the turn-on edge as it was} -60 300 0 0 0.2 0.2 {}
+T {about 2.6 mA on the rst_n side clears the driver base charge, which sets the release about 3 ps before quad B turns off at typ} -60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 220 0 0 {name=l53 lab=clk_p}
 C {lab_pin.sym} 200 280 0 0 {name=l54 lab=gnd}

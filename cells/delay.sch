@@ -30,18 +30,18 @@ C {lab_pin.sym} 20 370 0 0 {name=l9 lab=e_p}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=e_sp}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=gnd}
-T {follower sink 0.15 mA, hv because its collector sits one Vbe under vcc} 60 380 0 0 0.2 0.2 {}
+T {follower sink 0.26 mA, hv because its collector sits one Vbe under vcc} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 0 600 0 0 {name=Q4 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
 C {lab_pin.sym} 20 570 0 0 {name=l13 lab=e_n}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 20 630 0 0 {name=l15 lab=e_sn}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=gnd}
 T {follower sink} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R1 w=0.5e-6 l=193.00e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R1 w=0.5e-6 l=112.00e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l17 lab=e_sp}
 C {lab_pin.sym} 0 830 0 0 {name=l18 lab=gnd}
-T {2.67k copies the bias drop} 60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 1000 0 0 {name=R2 w=0.5e-6 l=193.00e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {1.55k copies the bias drop} 60 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 1000 0 0 {name=R2 w=0.5e-6 l=112.00e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=l19 lab=e_sn}
 C {lab_pin.sym} 0 1030 0 0 {name=l20 lab=gnd}
 T {sink emitter} 60 980 0 0 0.2 0.2 {}
@@ -62,11 +62,11 @@ C {sg13g2_pr/rsil.sym} 500 600 0 0 {name=R6 w=0.5e-6 l=290.12e-6 model=rsil body
 C {lab_pin.sym} 500 570 0 0 {name=l27 lab=b_n}
 C {lab_pin.sym} 500 630 0 0 {name=l28 lab=e_n}
 T {4k lower leg} 560 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 770 0 0 {name=l29 lab=b_p}
 C {lab_pin.sym} 500 830 0 0 {name=l30 lab=e_p}
-T {speed-up cap, about the core base load, so the divider is flat} 560 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+T {speed-up cap near the core base load, since a larger one slows the falling follower} 560 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=C2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 970 0 0 {name=l31 lab=b_n}
 C {lab_pin.sym} 500 1030 0 0 {name=l32 lab=e_n}
 T {speed-up cap} 560 980 0 0 0.2 0.2 {}
@@ -152,6 +152,28 @@ C {lab_pin.sym} 1480 1000 0 0 {name=l82 lab=a_n}
 C {lab_pin.sym} 1520 1030 0 0 {name=l83 lab=e_core}
 C {lab_pin.sym} 1520 1000 0 0 {name=l84 lab=gnd}
 T {top catch} 1560 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.29p as=0.29p pd=2.58u ps=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1520 1230 0 0 {name=l179 lab=a_p}
+C {lab_pin.sym} 1480 1200 0 0 {name=l180 lab=pu}
+C {lab_pin.sym} 1520 1170 0 0 {name=l181 lab=vcc}
+C {lab_pin.sym} 1520 1200 0 0 {name=l182 lab=vcc}
+T {fixed 15 uA into a_p only, so the core swing before the measured edge finishes at low itail while that edge slows} 1560 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.29p as=0.29p pd=2.58u ps=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1520 1430 0 0 {name=l183 lab=pu}
+C {lab_pin.sym} 1480 1400 0 0 {name=l184 lab=pu}
+C {lab_pin.sym} 1520 1370 0 0 {name=l185 lab=vcc}
+C {lab_pin.sym} 1520 1400 0 0 {name=l186 lab=vcc}
+T {pmos reference for M6} 1560 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 1500 1600 0 0 {name=Q23 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} 1520 1570 0 0 {name=l187 lab=pu}
+C {lab_pin.sym} 1480 1600 0 0 {name=l188 lab=nb}
+C {lab_pin.sym} 1520 1630 0 0 {name=l189 lab=e_pu}
+C {lab_pin.sym} 1520 1600 0 0 {name=l190 lab=gnd}
+T {15 uA sink, hv because its collector sits one Vgs under vcc} 1560 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1500 1800 0 0 {name=R20 w=0.5e-6 l=1941.60e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1770 0 0 {name=l191 lab=e_pu}
+C {lab_pin.sym} 1500 1830 0 0 {name=l192 lab=gnd}
+T {26.7k for 15 uA, which must stay well below the 0.2 I clamp current at the lowest itune or a_p loses its bottom clamp} 1560 1780 0 0 0.2 0.2 {}
 T {preamplifier} 1960 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2020 -30 0 0 {name=l85 lab=p_n}

@@ -7,8 +7,8 @@ E {}
 T {integration capacitors, four 55 fF units a node for a common-centroid array} -100 -560 0 0 0.25 0.25 {}
 T {reset: node switches to vcc carry the quads' 4 mA with about 0.3 V, the across switch equalises the pair} 600 -560 0 0 0.25 0.25 {}
 T {clamps hold x within a Vbe of vcc when the clock is missing and the quads are parked off} 1300 -560 0 0 0.25 0.25 {}
-T {npn13G2v followers see vcc - x + Vbe, up to 1.7 V; El 2.5 um keeps beta near 600 at 2 mA} -100 -60 0 0 0.25 0.25 {}
-T {1.2 mA follower tails slew 100 fF at 12 mV/ps, twice the steepest window ramp} -100 -30 0 0 0.2 0.2 {}
+T {npn13G2v followers see vcc - x + Vbe, up to 1.7 V; four separate 1 um devices a side average their Vbe mismatch, beta near 700 at 0.3 mA each} -100 -60 0 0 0.25 0.25 {}
+T {1.2 mA follower tails slew 100 fF at 12 mV/ps, twice the steepest window ramp; npn13G2v because the reset can lift the outputs to within a Vbe of vcc} -100 -30 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=x_p}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=x_n}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=rst_p}
@@ -67,17 +67,17 @@ C {lab_pin.sym} 1470 -480 0 0 {name=l33 lab=vcc}
 C {lab_pin.sym} 1430 -450 0 0 {name=l34 lab=vcc}
 C {lab_pin.sym} 1470 -420 0 0 {name=l35 lab=x_n}
 C {lab_pin.sym} 1470 -450 0 0 {name=l36 lab=gnd}
-C {sg13g2_pr/npn13G2v.sym} -100 100 0 0 {name=QFP model=npn13G2v spiceprefix=X Nx=2 El=2.5}
+C {sg13g2_pr/npn13G2v.sym} -100 100 0 0 {name=QFP1 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
 C {lab_pin.sym} -80 70 0 0 {name=l37 lab=vcc}
 C {lab_pin.sym} -120 100 0 0 {name=l38 lab=x_p}
 C {lab_pin.sym} -80 130 0 0 {name=l39 lab=outp}
 C {lab_pin.sym} -80 100 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/npn13G2v.sym} 100 100 0 0 {name=QFN model=npn13G2v spiceprefix=X Nx=2 El=2.5}
+C {sg13g2_pr/npn13G2v.sym} 100 100 0 0 {name=QFN1 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
 C {lab_pin.sym} 120 70 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} 80 100 0 0 {name=l42 lab=x_n}
 C {lab_pin.sym} 120 130 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 120 100 0 0 {name=l44 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -100 250 0 0 {name=QTP model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2v.sym} -100 250 0 0 {name=QTP model=npn13G2v spiceprefix=X Nx=1 El=2.5}
 C {lab_pin.sym} -80 220 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} -120 250 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} -80 280 0 0 {name=l47 lab=etp}
@@ -85,7 +85,7 @@ C {lab_pin.sym} -80 250 0 0 {name=l48 lab=gnd}
 C {sg13g2_pr/rsil.sym} -80 360 0 0 {name=RTP w=1e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -80 330 0 0 {name=l49 lab=etp}
 C {lab_pin.sym} -80 390 0 0 {name=l50 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 100 250 0 0 {name=QTN model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2v.sym} 100 250 0 0 {name=QTN model=npn13G2v spiceprefix=X Nx=1 El=2.5}
 C {lab_pin.sym} 120 220 0 0 {name=l51 lab=outn}
 C {lab_pin.sym} 80 250 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 120 280 0 0 {name=l53 lab=etn}
@@ -109,31 +109,15 @@ C {lab_pin.sym} 540 180 0 0 {name=l64 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 620 150 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=l65 lab=outn}
 C {lab_pin.sym} 620 180 0 0 {name=l66 lab=gnd}
-T {reset driver: a resistor-loaded npn13G2v pair swinging the gates from vcc to vcc - 0.95 V} 600 -60 0 0 0.25 0.25 {}
-T {its tail is vcc/2 across an rsil replica, so the swing is a resistor ratio times vcc and does not follow rsil} 600 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RREFT w=0.5e-6 l=296e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 70 0 0 {name=d1 lab=vcc}
-C {lab_pin.sym} 600 130 0 0 {name=d2 lab=bref}
-C {sg13g2_pr/npn13G2.sym} 600 250 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 220 0 0 {name=d3 lab=bref}
-C {lab_pin.sym} 580 250 0 0 {name=d4 lab=bref}
-C {lab_pin.sym} 620 280 0 0 {name=d5 lab=nd1}
-C {lab_pin.sym} 620 250 0 0 {name=d6 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 370 0 0 {name=d7 lab=nd1}
-C {lab_pin.sym} 580 400 0 0 {name=d8 lab=nd1}
-C {lab_pin.sym} 620 430 0 0 {name=d9 lab=nd2}
-C {lab_pin.sym} 620 400 0 0 {name=d10 lab=gnd}
-C {sg13g2_pr/rsil.sym} 620 520 0 0 {name=RREFB w=0.5e-6 l=296e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 490 0 0 {name=d11 lab=nd2}
-C {lab_pin.sym} 620 550 0 0 {name=d12 lab=gnd}
-T {Nx 3 matches the current density of the diodes, so its emitter sits at vcc/2} 760 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 780 250 0 0 {name=QREF model=npn13G2 spiceprefix=X Nx=3}
+T {reset driver: an npn13G2v pair pulling the gates down to a clamp 1.0 to 1.1 V below vcc} 600 -60 0 0 0.25 0.25 {}
+T {its tail is a constant 12 mA mirrored from vbn, and the clamp QCL, not the tail, sets the low gate level} 600 -30 0 0 0.2 0.2 {}
+T {npn13G2v near the current density of the vbn reference, so RREF sees its 0.4 V; its collector sits a PMOS Vgs under vcc} 760 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 780 250 0 0 {name=QREF model=npn13G2v spiceprefix=X Nx=1 El=2.5}
 C {lab_pin.sym} 800 220 0 0 {name=d13 lab=pm}
-C {lab_pin.sym} 760 250 0 0 {name=d14 lab=bref}
+C {lab_pin.sym} 760 250 0 0 {name=d14 lab=vbn}
 C {lab_pin.sym} 800 280 0 0 {name=d15 lab=sref}
 C {lab_pin.sym} 800 250 0 0 {name=d16 lab=gnd}
-C {sg13g2_pr/rsil.sym} 800 370 0 0 {name=RREF w=0.5e-6 l=296e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 370 0 0 {name=RREF w=0.5e-6 l=93e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 340 0 0 {name=d17 lab=sref}
 C {lab_pin.sym} 800 400 0 0 {name=d18 lab=gnd}
 T {PMOS mirror 1 to 2, wide enough to keep QREF out of saturation at slow_cold} 940 -30 0 0 0.2 0.2 {}
@@ -147,22 +131,22 @@ C {lab_pin.sym} 1120 130 0 0 {name=d23 lab=pd}
 C {lab_pin.sym} 1080 100 0 0 {name=d24 lab=pm}
 C {lab_pin.sym} 1120 70 0 0 {name=d25 lab=vcc}
 C {lab_pin.sym} 1120 100 0 0 {name=d26 lab=vcc}
-T {drops about 0.7 V so MM2 stays under 1.3 V drain to source} 1160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1120 250 0 0 {name=RDROP w=0.5e-6 l=85e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {drops about 0.85 V so MM2 stays under 1.3 V drain to source with a constant current} 1160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1120 250 0 0 {name=RDROP w=0.5e-6 l=100e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 220 0 0 {name=d27 lab=pd}
 C {lab_pin.sym} 1120 280 0 0 {name=d28 lab=md}
-T {NMOS tail 1 to 16: it keeps working with the 0.5 V left under the pair at slow_cold, where an npn tail saturates} 940 330 0 0 0.2 0.2 {}
+T {NMOS tail 1 to 20, about 12 mA: it keeps working with the 0.5 V left under the pair at slow_cold, where an npn tail saturates} 940 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 420 0 0 {name=MN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=2p as=2p pd=12u ps=12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 980 390 0 0 {name=d29 lab=md}
 C {lab_pin.sym} 940 420 0 0 {name=d30 lab=md}
 C {lab_pin.sym} 980 450 0 0 {name=d31 lab=gnd}
 C {lab_pin.sym} 980 420 0 0 {name=d32 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 420 0 0 {name=MNT l=0.13u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=30p as=30p pd=150u ps=150u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 420 0 0 {name=MNT l=0.13u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X ad=37.5p as=37.5p pd=187.5u ps=187.5u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1120 390 0 0 {name=d33 lab=tail}
 C {lab_pin.sym} 1080 420 0 0 {name=d34 lab=md}
 C {lab_pin.sym} 1120 450 0 0 {name=d35 lab=gnd}
 C {lab_pin.sym} 1120 420 0 0 {name=d36 lab=gnd}
-T {npn13G2v pair: the off side sees up to 1.85 V, and Nx 8 El 5 keeps 10 mA out of quasi-saturation} 1300 -30 0 0 0.2 0.2 {}
+T {npn13G2v pair: the off side sees up to 1.95 V, and Nx 8 El 5 keeps 12 mA out of quasi-saturation} 1300 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 1300 250 0 0 {name=QSA model=npn13G2v spiceprefix=X Nx=8 El=5.0}
 C {lab_pin.sym} 1320 220 0 0 {name=d37 lab=gate}
 C {lab_pin.sym} 1280 250 0 0 {name=d38 lab=rst_n}
@@ -173,15 +157,15 @@ C {lab_pin.sym} 1470 220 0 0 {name=d41 lab=pg}
 C {lab_pin.sym} 1430 250 0 0 {name=d42 lab=rst_p}
 C {lab_pin.sym} 1470 280 0 0 {name=d43 lab=tail}
 C {lab_pin.sym} 1470 250 0 0 {name=d44 lab=gnd}
-T {100 ohm sets about 0.95 V with the 9.6 mA tail} 1300 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1320 130 0 0 {name=RLOAD w=4e-6 l=55e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {250 ohm keeps the gate defined, most of the tail flows through the clamp} 1300 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1320 130 0 0 {name=RLOAD w=1e-6 l=35e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 100 0 0 {name=d45 lab=vcc}
 C {lab_pin.sym} 1320 160 0 0 {name=d46 lab=gate}
-T {release assist: the current leaving the gate pulls pg down and turns MU on for the rising edge only} 1500 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1470 130 0 0 {name=RPG w=2e-6 l=28e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {release assist: the tail current moving to QSB pulls pg down and holds MU on from the release to the next reset} 1500 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1470 130 0 0 {name=RPG w=2e-6 l=23e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1470 100 0 0 {name=d47 lab=vcc}
 C {lab_pin.sym} 1470 160 0 0 {name=d48 lab=pg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MU l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X ad=4p as=4p pd=48u ps=48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MU l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=8p as=8p pd=96u ps=96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 280 0 0 {name=d49 lab=gate}
 C {lab_pin.sym} 1580 250 0 0 {name=d50 lab=pg}
 C {lab_pin.sym} 1620 220 0 0 {name=d51 lab=vcc}
@@ -192,3 +176,48 @@ C {lab_pin.sym} 1700 180 0 0 {name=d54 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1780 150 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1780 120 0 0 {name=d55 lab=pg}
 C {lab_pin.sym} 1780 180 0 0 {name=d56 lab=gnd}
+T {clamp: the gate slews at the full tail current until Vbe plus 16 ohm of drop is reached, so the reset PMOS get about 1.0 V at the slow corners} 1860 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1900 250 0 0 {name=QCL model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1920 220 0 0 {name=d57 lab=vcc}
+C {lab_pin.sym} 1880 250 0 0 {name=d58 lab=vcc}
+C {lab_pin.sym} 1920 280 0 0 {name=d59 lab=cl}
+C {lab_pin.sym} 1920 250 0 0 {name=d60 lab=gnd}
+C {sg13g2_pr/rsil.sym} 1920 400 0 0 {name=RCL w=4e-6 l=8.5e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 370 0 0 {name=d61 lab=cl}
+C {lab_pin.sym} 1920 430 0 0 {name=d62 lab=gate}
+C {sg13g2_pr/npn13G2v.sym} -700 600 0 0 {name=QFP2 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -680 570 0 0 {name=fP2c lab=vcc}
+C {lab_pin.sym} -720 600 0 0 {name=fP2b lab=x_p}
+C {lab_pin.sym} -680 630 0 0 {name=fP2e lab=outp}
+C {lab_pin.sym} -680 600 0 0 {name=fP2s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -550 600 0 0 {name=QFN2 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -530 570 0 0 {name=fN2c lab=vcc}
+C {lab_pin.sym} -570 600 0 0 {name=fN2b lab=x_n}
+C {lab_pin.sym} -530 630 0 0 {name=fN2e lab=outn}
+C {lab_pin.sym} -530 600 0 0 {name=fN2s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -400 600 0 0 {name=QFP3 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -380 570 0 0 {name=fP3c lab=vcc}
+C {lab_pin.sym} -420 600 0 0 {name=fP3b lab=x_p}
+C {lab_pin.sym} -380 630 0 0 {name=fP3e lab=outp}
+C {lab_pin.sym} -380 600 0 0 {name=fP3s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -250 600 0 0 {name=QFN3 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -230 570 0 0 {name=fN3c lab=vcc}
+C {lab_pin.sym} -270 600 0 0 {name=fN3b lab=x_n}
+C {lab_pin.sym} -230 630 0 0 {name=fN3e lab=outn}
+C {lab_pin.sym} -230 600 0 0 {name=fN3s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -100 600 0 0 {name=QFP4 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -80 570 0 0 {name=fP4c lab=vcc}
+C {lab_pin.sym} -120 600 0 0 {name=fP4b lab=x_p}
+C {lab_pin.sym} -80 630 0 0 {name=fP4e lab=outp}
+C {lab_pin.sym} -80 600 0 0 {name=fP4s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} 50 600 0 0 {name=QFN4 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} 70 570 0 0 {name=fN4c lab=vcc}
+C {lab_pin.sym} 30 600 0 0 {name=fN4b lab=x_n}
+C {lab_pin.sym} 70 630 0 0 {name=fN4e lab=outn}
+C {lab_pin.sym} 70 600 0 0 {name=fN4s lab=gnd}
+T {pg clamp: a Vbe under vcc at most, so MU never sees more than about 1 V gate to source when the tail does not follow rsil} 1900 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1900 600 0 0 {name=QPC model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1920 570 0 0 {name=d63 lab=vcc}
+C {lab_pin.sym} 1880 600 0 0 {name=d64 lab=vcc}
+C {lab_pin.sym} 1920 630 0 0 {name=d65 lab=pg}
+C {lab_pin.sym} 1920 600 0 0 {name=d66 lab=gnd}
