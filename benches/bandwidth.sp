@@ -21,13 +21,7 @@ foreach m 3 11 19 27 31 35 39 43 47 51 55 59
   alterparam fin = $&fin_now
   reset
   tran 1p 3.1n
-  let out = v(outp) - v(outn)
-  let vin = v(inp) - v(inn)
-  let trka = v(xdut.trka_p) - v(xdut.trka_n)
-  let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
-  let gate = v(xdut.xintegrator.gate)
-  let vth = v(vcc) - v(vthg)
-  let xcm = (v(xdut.x_p) + v(xdut.x_n)) / 2
+  source benches/probes.ngs
   write bw_{$m}.raw time out vin trka trkb gate vcc vth xcm
 end
 .endc

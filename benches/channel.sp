@@ -30,13 +30,7 @@ set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs
 tran 1p 9.4n
-let out = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let trka = v(xdut.trka_p) - v(xdut.trka_n)
-let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
-let gate = v(xdut.xintegrator.gate)
-let vth = v(vcc) - v(vthg)
-let isupply = -i(vcc)
+source benches/probes.ngs
 write channel.raw all
 .endc
 .end

@@ -11,24 +11,14 @@ set filetype=binary
 alterparam itrim = 50e-6
 reset
 tran 1p 1.35n
-let out = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let trka = v(xdut.trka_p) - v(xdut.trka_n)
-let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
-let gate = v(xdut.xintegrator.gate)
-let vth = v(vcc) - v(vthg)
+source benches/probes.ngs
 write window_short.raw time out vin trka trkb gate vcc vth
 
 * longest window at the bottom of the itune range
 alterparam itrim = 15e-6
 reset
 tran 1p 1.35n
-let out = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let trka = v(xdut.trka_p) - v(xdut.trka_n)
-let trkb = v(xdut.trkb_p) - v(xdut.trkb_n)
-let gate = v(xdut.xintegrator.gate)
-let vth = v(vcc) - v(vthg)
+source benches/probes.ngs
 write window_long.raw time out vin trka trkb gate vcc vth
 .endc
 .end

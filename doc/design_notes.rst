@@ -26,7 +26,7 @@ The plan puts the quad drive rail at 2 Vbe + 0.2 V. That rail must source the co
 Reset driver, first cut
 -----------------------
 
-The first reset driver used an npn13G2v pair with eight 2.5 um emitters at 13 mA. With only 0.8 to 0.9 V across it, that device quasi-saturated and released the reset 52 ps (fast_hot) to 120 ps (fast_cold) after the clock. A second cut with ten 5 um emitters and 2 mA sinks on the follower outputs released in time at every corner but drew 22 mA, which breaks the 100 mW limit of the channel. A push-pull driver with a PMOS pull-up failed because an sg13_lv PMOS gives only 75 to 100 uA/um at the available overdrive, so a fast release needs a pull-up as large as the load. The driver in the schematic is the third cut: eight 5 um emitters at 9.6 mA with a 100 ohm load, and a 40 um PMOS that reuses the current leaving the gate to help the release edge.
+The first reset driver used an npn13G2v pair with eight 2.5 um emitters at 13 mA. With only 0.8 to 0.9 V across it, that device quasi-saturated and released the reset 52 ps (fast_hot) to 120 ps (fast_cold) after the clock. A second cut with ten 5 um emitters and 2 mA sinks on the follower outputs released in time at every corner but drew 22 mA, which breaks the 100 mW limit of the channel. A push-pull driver with a PMOS pull-up failed because an sg13_lv PMOS gives only 75 to 100 uA/um at the available overdrive, so a fast release needs a pull-up as large as the load. A third cut with eight 5 um emitters at 9.6 mA, a 100 ohm load and a 40 um PMOS that reuses the current leaving the gate for the release edge fitted the power limit, but its gate fell and rose so slowly that the reset was fully on for only a few tens of ps. At slow_cold and slow_hot the integration nodes never returned to their reset level, the quads saturated and the held gain fell to 0.08.
 
 Gap between the reset release and quad B
 ----------------------------------------
@@ -37,3 +37,28 @@ Post scripts ran in the wrong folder
 ------------------------------------
 
 The sign-off tool starts a bench's post script in the project's root, not in the run folder, so the scripts found no raw file. The scripts now take the run folder from SIGNOFF_DIR.
+
+Reset gate clamp
+----------------
+
+The reset driver now pulls the gate down at its full tail current until a diode-connected npn13G2 (QCL, with 16 ohm in series) clamps it a Vbe plus about 0.1 V under vcc. The gate no longer settles exponentially through the load resistor, which only keeps it defined. The swing is 1.0 to 1.1 V over corners, so the PMOS stay under 1.3 V. With the tail taken as vcc/2 across an rsil replica the tail current still followed 1/rsil: about 12 mA, needed at the slow corners, became about 14 mA at fast_cold, where the larger base charge of the pair released the reset late and a follower tail reached 1.52 V. Now that the clamp sets the swing, the tail is a constant 12 mA mirrored from vbn, the release-assist PMOS has its gate clamped a Vbe under vcc as well, and the follower tails are npn13G2v.
+
+Bias references without a feedback loop
+---------------------------------------
+
+The iref and itune references were beta-helper loops. At fast_hot and slow_cold ngspice could not find their operating point (gmin and source stepping failed in the reference transistor), which voids the whole run. Each reference is now two diode-connected npn13G2 over the 4.0 kohm rsil, followed by an npn13G2v emitter follower, so no loop is left. Two further measures were needed. The benches model the system's reference currents with 10 Mohm of output resistance, and self-heating is switched off in the four reference diodes, which dissipate 80 uW each and warm by about 1 K. With either left out, the operating point still failed at fast_hot.
+
+Window range of the delay cell
+------------------------------
+
+In the assembled channel T_i against itune peaked near 24 ps at 15 to 20 uA and fell again below that, so the 30 ps end of the range could not be reached. At low tail current the core did not finish its swing within the 110 ps clock phase before the window edge. The input followers' sinks now carry 0.26 mA, their speed-up capacitors are 3 um squares, and a fixed 15 uA source into one core output makes the swing finish before the measured edge. T_i now falls steadily from about 36 to 42 ps at 15 uA to about 7 to 9 ps at 50 uA over corners.
+
+Trim of the window
+------------------
+
+The trim steps itune through three levels in one short run and fits T_i = a / itune + b. Taken one period per level, the fit missed 20 ps by up to 5 ps at slow_hot: the first window after the parked start is early, and at low current the delay core carries some state from one period to the next. The levels now last two periods, the first window is not used, and the fitted itune is checked in a steady run whose T_i moves the fitted line before the final itune is set. The trimmed T_i now lands within about 1 ps of 20 ps. The trim costs 2.7 ns of simulated time, which is more than a fifth of the hold, offset and channel benches.
+
+Hold ends before the droop is measured
+--------------------------------------
+
+The droop definition compares the output 10 ps and 110 ps after quad A turns off. The held output settles about 20 ps after quad A turns off, because the window edge lasts about 9 ps and the followers follow, and the reset turns on about 95 to 100 ps after quad A turns off. Both ends of the measurement therefore fall on moving output, and the droop row reads 2 to 5 % at typ although the output moves by under 0.1 % between 30 and 90 ps. This row stays open.

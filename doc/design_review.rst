@@ -18,7 +18,7 @@ Findings of the first review
    * - R1
      - A 50 um reset PMOS per node (about 0.25 pF of gate) driven with 3 to 4 mA has a 60 to 80 ps time constant, so the release moves by 23 to 58 ps over corners.
      - serious
-     - Reset drop budget raised to 0.3 V, node switches of 80 um and an across switch of 40 um, and a resistor-loaded npn13G2v driver sized for its load.
+     - Node switches of 80 um and an across switch of 40 um, driven by an npn13G2v pair of eight 5 um emitters at a constant 12 mA that pulls the gate down to a clamp, with a PMOS assist on the release edge.
      - channel figure gap_ps (goal 3 to 7 ps), row power
    * - R2
      - The reset release depends on an RC edge and the PMOS threshold, while quad B follows delay_b, so the gap leaves its range.
@@ -33,7 +33,7 @@ Findings of the first review
    * - R4
      - A reset swing made by a current from iref into an rsil load follows rsil and overstresses the PMOS at slow_hot.
      - serious
-     - The driver tail is set by a voltage across an rsil replica.
+     - The swing is set by a diode clamp on the gate (a Vbe plus about 0.1 V, 1.0 to 1.1 V over corners) rather than by the tail current, so it follows neither rsil nor the tail. A tail set across an rsil replica was tried first and dropped, see the design notes.
      - row reset_switch
    * - R5
      - A 1 V swing puts about 1.6 V on the off driver transistor.

@@ -17,6 +17,9 @@ def windows(plot, skip):
     a_off = waveforms.crossings(time, plot.vector("trka"), -1)
     found = []
     for i, start in enumerate(b_off):
+        # the settling periods after the parked start are neither judged nor kept
+        if i < skip:
+            continue
         later = a_off[a_off > start]
         turn_on = b_on[b_on > start]
         limit = turn_on[0] if len(turn_on) else np.inf
@@ -25,7 +28,6 @@ def windows(plot, skip):
         elif i + 1 < len(b_off):
             raise MeasurementError(
                 f"{plot.path}: quad A does not turn off after quad B at {start * 1e12:.1f} ps")
-    found = found[skip:]
     if len(found) < MINIMUM_WINDOWS:
         raise MeasurementError(
             f"{plot.path}: window found in {len(found)} periods after skipping {skip}, "
