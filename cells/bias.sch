@@ -6,7 +6,7 @@ S {}
 E {}
 T {iref reference: two diodes over 4.0 kohm, and the follower QHI takes one Vbe off, so vbn = Vbe + 0.4 V, the level every npn current source mirrors} -100 -420 0 0 0.25 0.25 {}
 T {no feedback loop: a beta-helper loop here failed to find its operating point at fast_hot and slow_cold. QHI is npn13G2v, with vcc - vbn across it} -100 -390 0 0 0.2 0.2 {}
-T {itune reference, built as the iref one, sets the core tail of delay_a; its follower runs at 30 uA so that its Vbe matches the diodes over the 15 to 50 uA range} 500 -420 0 0 0.25 0.25 {}
+T {itune reference, built as the iref one, sets the core tail of delay_a; its follower runs at 30 uA so that its Vbe matches the diodes over the 15 to 50 uA range, and its 54 fF decoupling keeps it settling within a period for the trim} 500 -420 0 0 0.25 0.25 {}
 T {self-heating is off in the four reference diodes: their 80 uW warms them by about 1 K, and with it on the operating point does not converge at fast_hot} 500 -390 0 0 0.2 0.2 {}
 T {vcmi follows the iref node 80 mV under vbn, so the gm tails see about 0.25 V and the gm pair keeps VBC under 0.3 V at slow_cold} -100 100 0 0 0.25 0.25 {}
 T {quad drive rail: the delay output stages draw a constant current through RQ} 500 100 0 0 0.25 0.25 {}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 770 -200 0 0 {name=l24 lab=gnd}
 C {sg13g2_pr/rsil.sym} 770 -80 0 0 {name=RHT w=0.5e-6 l=1965e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 770 -110 0 0 {name=l25 lab=vtune}
 C {lab_pin.sym} 770 -50 0 0 {name=l26 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 920 -80 0 0 {name=CBT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -80 0 0 {name=CBT model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 -110 0 0 {name=l27 lab=vtune}
 C {lab_pin.sym} 920 -50 0 0 {name=l28 lab=gnd}
 C {sg13g2_pr/npn13G2v.sym} 0 200 0 0 {name=QCM model=npn13G2v spiceprefix=X Nx=1 El=1.0}

@@ -31,6 +31,16 @@ inp/inn -> [gm] --ia/ib--> [switch] --x_p/x_n--> [integrator] --> outp/outn
 | bias | xschem schematic | cells/bias.sch |
 | holdwin | SPICE subcircuit | cells/holdwin.spice |
 
+## What changed from the published design
+
+| item | thesis | Holdwin | reason |
+|---|---|---|---|
+| window | about 10 ps | 20 ps, tunable from 15 to 30 ps | the quad edges on SG13G2 at 2.5 V are too slow for a clean 10 ps window, and 20 ps still gives more than 6 GHz |
+| supply | -4.8 V | 2.5 V | system supply; the stack is cut to tail resistors, gm pair, quad and integration node |
+| stack | cascoded stages | no npn13G2 above 1.5 V collector-emitter | the BVceo of npn13G2 is 1.4 V minimum; npn13G2v (2.2 V) takes the places that need more |
+| subtractor | separate amplifier | current-mode, by crossing quad B | saves a stage and its headroom |
+| reset | switched diode pair | sg13_lv PMOS with an npn13G2v driver and a clamped gate swing | fixed reset level and no diode recovery |
+
 ## Ports
 
 | port | kind | description |
