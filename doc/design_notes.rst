@@ -62,3 +62,8 @@ Hold ends before the droop is measured
 --------------------------------------
 
 The droop definition compares the output 10 ps and 110 ps after quad A turns off. The held output settles about 20 ps after quad A turns off, because the window edge lasts about 9 ps and the followers follow, and the reset turns on about 95 to 100 ps after quad A turns off. Both ends of the measurement therefore fall on moving output, and the droop row reads 2 to 5 % at typ although the output moves by under 0.1 % between 30 and 90 ps. This row stays open.
+
+Itune reference follower
+------------------------
+
+With the beta-helper loop replaced by diodes and a follower, the itune follower ran at about 130 uA while the diodes carried 15 to 50 uA, so vtune sat up to 40 mV low at the bottom of the range and delay_a stopped switching at fast_cold with 15 uA. The follower now runs at 30 uA from a 27 kohm pull-down, which matches the diodes within a factor of two over the range. Its output resistance then rose to about 0.9 kohm, and with the 600 fF decoupling of the first cut vtune took about 0.5 ns to settle, so the trim staircase read nearly flat windows and fitted a negative itune. The decoupling is now 54 fF.
