@@ -61,9 +61,16 @@ The trim steps itune through three levels in one short run and fits T_i = a / it
 Hold ends before the droop is measured
 --------------------------------------
 
-The droop definition compares the output 10 ps and 110 ps after quad A turns off. The held output settles about 20 ps after quad A turns off, because the window edge lasts about 9 ps and the followers follow, and the reset turns on about 95 to 100 ps after quad A turns off. Both ends of the measurement therefore fall on moving output, and the droop row reads 2 to 5 % at typ although the output moves by under 0.1 % between 30 and 90 ps. This row stays open.
+The droop definition compares the output 10 ps and 110 ps after quad A turns off. The held output settles about 20 ps after quad A turns off, because the window edge lasts about 9 ps and the followers follow, and the reset turns on about 95 to 100 ps after quad A turns off. Both ends of the measurement therefore fall on moving output. In the sign-off run the droop row reads from 0.48 %FS (fast_cold) to 10.8 %FS (slow_hot), 2.4 %FS at typ, although at typ the output moves by under 0.1 % between 30 and 90 ps after quad A turns off. At slow_hot the output is still settling 10 ps after quad A turns off, leaves the 15 mV band at 20 ps, and the hold row reads 20 ps there. Both rows stay open. The fix is a faster quad A turn-off edge and a reset that turns on later, which the reset driver's slow fall does not allow yet.
 
 Itune reference follower
 ------------------------
 
 With the beta-helper loop replaced by diodes and a follower, the itune follower ran at about 130 uA while the diodes carried 15 to 50 uA, so vtune sat up to 40 mV low at the bottom of the range and delay_a stopped switching at fast_cold with 15 uA. The follower now runs at 30 uA from a 27 kohm pull-down, which matches the diodes within a factor of two over the range. Its output resistance then rose to about 0.9 kohm, and with the 600 fF decoupling of the first cut vtune took about 0.5 ns to settle, so the trim staircase read nearly flat windows and fitted a negative itune. The decoupling is now 54 fF.
+
+Planted fault and the operating point
+-------------------------------------
+
+The first planted fault grounded the gate of the across-pair reset switch and was aimed at the reset_switch row. In the faulted copy the operating point failed at fast_hot, so the row gave an error rather than a failure and the fault did not count as caught. The fault now lengthens the degeneration resistor of gm pair A tenfold and is aimed at the noise row, whose bench needs no transient operating point; the input-referred noise at typ then rises from 470 to 769 uVrms.
+
+The transient operating point still fails for some trimmed itune values at slow_cold and fast_hot, with ngspice naming the first iref reference diode. Replacing the bias loops, modelling the reference sources with an output resistance and switching self-heating off in the reference diodes made it rarer, but did not remove it. The sfdr runs at slow_cold and fast_hot are void for this reason.
