@@ -73,7 +73,7 @@ Findings of the first review
    * - R12
      - The CPU time of the run was not estimated.
      - minor
-     - A 2 ns top-level transient was timed first, and the trim runs once per bench as one short staircase run.
+     - A short top-level transient was timed first (about 6 s of CPU per simulated ns), and each bench trims itune with one staircase run and one check run, 2.7 ns of simulated time.
      - CI wall time in the README
 
 Cases of the second review
