@@ -222,7 +222,6 @@ def mean_over(time, signal, start, stop):
 
 # events of one period
 
-EVENT_ORDER = ("release", "b_off", "a_off", "reset_on", "b_on", "a_on")
 EVENT_TEXT = {
     "release": "reset released",
     "b_off": "quad B off",
