@@ -23,13 +23,15 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit $*"; rm -f $@; exit 1; }
 
 TYP_BANDWIDTH := build/typ/spec/bandwidth/typ
+TYP_VIEW := schematic
+TYP_RUN := the bandwidth bench of make typ at typ, $(TYP_VIEW)
 
 typ: netlist
 	signoff sim $(CONFIG) channel bandwidth --corner typ --out build/typ
 	python3 scripts/plot_window_response.py $(TYP_BANDWIDTH)/bandwidth.csv \
 		--ti-ps "$$(awk '$$1 == "ti_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
 		--t-edge-ps "$$(awk '$$1 == "t_edge_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
-		-o doc/window_response.png
+		--run "$(TYP_RUN)" -o doc/window_response.png
 
 corners: netlist
 	@test -n "$(SELECTED)" || { echo "no corner matches CORNER=$(CORNER) TEMP=$(TEMP)"; exit 1; }

@@ -15,8 +15,9 @@ set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs
 
-* two settling periods and eight held samples at each frequency
-foreach m 3 11 19 27 31 35 39 43 47 51 55 59
+* two settling periods and eight held samples at each frequency; no input lies fs/16 from a
+* multiple of fs, whose alias eight samples would cover for under half a cycle
+foreach m 3 11 19 23 27 29 35 37 41 45 51 59
   let fin_now = $m * 250e6
   alterparam fin = $&fin_now
   reset

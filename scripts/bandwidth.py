@@ -77,22 +77,54 @@ def one_db_frequency(frequencies, gains):
         f"gain stays within 1 dB up to {frequencies[-1] / 1e9:.3g} GHz, no crossing in the sweep")
 
 
+def parse_multiples(text):
+    try:
+        multiples = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise MeasurementError(f"multiples '{text}' are not integers") from None
+    if len(multiples) < 2:
+        raise MeasurementError(f"multiples '{text}': at least 2 frequencies are needed")
+    if any(m <= 0 or m % 2 == 0 for m in multiples):
+        raise MeasurementError(f"multiples '{text}': each must be odd and positive")
+    if multiples != sorted(set(multiples)):
+        raise MeasurementError(f"multiples '{text}': must rise with no repeat, the reference first")
+
+    # an input one fs/16 from a multiple of fs aliases to fs/16, and a short record of held samples
+    # then spans under half of its cycle, where the sine fit and its drift term can hardly be told apart
+    near_alias = [m for m in multiples if min(m % 16, 16 - m % 16) == 1]
+    if near_alias:
+        raise MeasurementError(f"multiples '{text}': M = {', '.join(map(str, near_alias))} alias to fs/16")
+    return multiples
+
+
+def sweep_files(folder, multiples):
+    """Raw file of each expected frequency; a missing or unexpected one fails."""
+    found = {}
+    for path in folder.glob("bw_*.raw"):
+        match = re.fullmatch(r"bw_(\d+)\.raw", path.name)
+        if not match:
+            raise MeasurementError(f"{path}: expected bw_M.raw")
+        found[int(match.group(1))] = path
+    missing = [m for m in multiples if m not in found]
+    if missing:
+        raise MeasurementError(f"{folder}: no raw file for M = {', '.join(map(str, missing))}")
+    unexpected = sorted(set(found) - set(multiples))
+    if unexpected:
+        raise MeasurementError(f"{folder}: raw files for M = {', '.join(map(str, unexpected))} "
+                               "that the sweep does not name")
+    return [(m, found[m]) for m in multiples]
+
+
 def main():
     arguments = waveforms.parser("Held-value bandwidth and window edge.")
     arguments.add_argument("--fs", type=float, default=4e9, help="sample rate in Hz")
     arguments.add_argument("--skip", type=int, default=0, help="settling periods to drop")
+    arguments.add_argument("--multiples", required=True,
+                           help="the bench's frequencies as multiples M of fs/16, comma-separated, lowest first")
     options = arguments.parse_args()
 
     folder = Path(options.dir)
-    files = []
-    for path in folder.glob("bw_*.raw"):
-        match = re.fullmatch(r"bw_(\d+)\.raw", path.name)
-        if not match or int(match.group(1)) % 2 == 0:
-            raise MeasurementError(f"{path}: expected bw_M.raw with M odd")
-        files.append((int(match.group(1)), path))
-    if len(files) < 2:
-        raise MeasurementError(f"{folder}: {len(files)} bw_M.raw files, at least 2 needed")
-    files.sort()
+    files = sweep_files(folder, parse_multiples(options.multiples))
 
     frequencies, gains, windows, edges = [], [], [], []
     for multiple, path in files:

@@ -35,7 +35,7 @@ def sinc_db(frequency, duration):
     return 20 * np.log10(np.abs(np.sinc(frequency * duration)))
 
 
-def draw(frequency_ghz, relative, window_ps, edge_ps, output):
+def draw(frequency_ghz, relative, window_ps, edge_ps, run_name, output):
     top = max(frequency_ghz.max() * 1.05, 1.0)
     grid = np.linspace(0.01, top, 400)
     rectangle = sinc_db(grid, window_ps * 1e-3)
@@ -52,6 +52,7 @@ def draw(frequency_ghz, relative, window_ps, edge_ps, output):
     axes.set_ylim(min(-4.0, float(np.min(relative)) - 0.5), 0.5)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower left")
+    axes.set_title(f"Held-value gain from {run_name}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -62,13 +63,16 @@ def main():
     arguments.add_argument("csv")
     arguments.add_argument("--ti-ps", type=float, required=True)
     arguments.add_argument("--t-edge-ps", type=float, required=True)
+    arguments.add_argument("--run", required=True, help="the run that made the sweep, named on the plot")
     arguments.add_argument("-o", "--output", default="doc/window_response.png")
     options = arguments.parse_args()
 
     if options.ti_ps <= 0 or options.t_edge_ps < 0:
         raise MeasurementError("window and edge times must be positive")
+    if not options.run.strip():
+        raise MeasurementError("the run that made the sweep must be named")
     frequency, relative = read_response(options.csv)
-    draw(frequency, relative, options.ti_ps, options.t_edge_ps, options.output)
+    draw(frequency, relative, options.ti_ps, options.t_edge_ps, options.run, options.output)
     print(f"wrote {options.output}", file=sys.stderr)
 
 

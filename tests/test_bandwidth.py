@@ -83,27 +83,28 @@ def write_sweep(folder, multiples):
         synthetic.write_raw(folder / f"bw_{multiple}.raw", bandwidth_plot(multiple, gain, count=10))
 
 
-def run_script(folder, *extra):
+def run_script(folder, multiples, *extra):
     script = Path(__file__).parents[1] / "scripts" / "bandwidth.py"
-    return subprocess.run([sys.executable, str(script), "--dir", str(folder), "--skip", "1", *extra],
+    return subprocess.run([sys.executable, str(script), "--dir", str(folder), "--skip", "1",
+                           "--multiples", ",".join(map(str, multiples)), *extra],
                           capture_output=True, text=True, timeout=60)
 
 
 def test_command_line_on_sinc_sweep(tmp_path):
-    multiples = [3, 25, 45, 49, 53, 57]
+    multiples = [3, 25, 45, 51, 53, 57]
     write_sweep(tmp_path, multiples)
-    result = run_script(tmp_path)
+    result = run_script(tmp_path, multiples)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
 
     frequencies = np.array(multiples) / 16 * RATE
     relative = 20 * np.log10(np.sinc(frequencies * WINDOW) / np.sinc(frequencies[0] * WINDOW))
-    # -1 dB falls between 12.25 and 13.25 GHz
+    # -1 dB falls between 12.75 and 13.25 GHz
     i = 4
     expected = frequencies[i - 1] + (-1 - relative[i - 1]) * (frequencies[i] - frequencies[i - 1]) / (
         relative[i] - relative[i - 1])
     assert float(figures["bw_1db_ghz"]) == pytest.approx(expected / 1e9, rel=1e-3)
-    assert 12.25 < float(figures["bw_1db_ghz"]) < 13.25
+    assert 12.75 < float(figures["bw_1db_ghz"]) < 13.25
     assert float(figures["ti_ps"]) == pytest.approx(20.0, abs=0.05)
     assert float(figures["t_edge_ps"]) == pytest.approx(6.0, abs=0.1)
     assert float(figures["gain_low"]) == pytest.approx(0.8 * np.sinc(frequencies[0] * WINDOW), rel=2e-3)
@@ -114,12 +115,52 @@ def test_command_line_on_sinc_sweep(tmp_path):
     assert float(rows[0]["gain_rel_db"]) == 0.0
 
 
-def test_command_line_without_crossing_or_files_fails(tmp_path):
+def test_command_line_without_crossing_fails(tmp_path):
     write_sweep(tmp_path, [3, 5])
-    result = run_script(tmp_path)
+    result = run_script(tmp_path, [3, 5])
     assert result.returncode != 0
     assert "no crossing" in result.stderr
-    (tmp_path / "bw_5.raw").unlink()
-    result = run_script(tmp_path)
+
+
+@pytest.mark.parametrize("lost", [3, 51, 57])
+def test_missing_frequency_fails(tmp_path, lost):
+    multiples = [3, 25, 45, 51, 53, 57]
+    write_sweep(tmp_path, [m for m in multiples if m != lost])
+    result = run_script(tmp_path, multiples)
     assert result.returncode != 0
-    assert "at least 2" in result.stderr
+    assert f"no raw file for M = {lost}" in result.stderr
+
+
+def test_unnamed_frequency_fails(tmp_path):
+    write_sweep(tmp_path, [3, 25, 45])
+    result = run_script(tmp_path, [3, 45])
+    assert result.returncode != 0
+    assert "M = 25" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    ("3", "at least 2"), ("3,x", "not integers"), ("3,24", "odd"), ("25,3", "rise"), ("3,3,5", "rise"),
+])
+def test_garbled_multiples_fail(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        bandwidth.parse_multiples(text)
+
+
+@pytest.mark.parametrize("text", ["3,31", "15,27", "3,33", "3,49"])
+def test_quarter_gigahertz_alias_refused(text):
+    with pytest.raises(MeasurementError, match="alias to fs/16"):
+        bandwidth.parse_multiples(text)
+
+
+def test_fit_conditioning_at_quarter_gigahertz_alias():
+    """Eight held samples of an input aliased to fs/16 span under half its cycle, so the sine and the
+    drift term are nearly collinear; an alias of 3 fs/16 stays well conditioned."""
+    def condition(multiple):
+        frequency = multiple / 16 * RATE
+        times = np.arange(8) / RATE
+        index = np.arange(8) - 3.5
+        matrix = np.column_stack([np.cos(2 * np.pi * frequency * times), np.sin(2 * np.pi * frequency * times),
+                                  np.ones(8), index])
+        return np.linalg.cond(matrix)
+    assert condition(31) > 8 * condition(29)
+    assert condition(47) > 8 * condition(45)

@@ -7,9 +7,9 @@ import matplotlib.image
 SCRIPT = Path(__file__).parents[1] / "scripts" / "plot_window_response.py"
 
 
-def run_plot(csv_path, output):
+def run_plot(csv_path, output, run="the schematic, make typ at typ"):
     return subprocess.run([sys.executable, str(SCRIPT), str(csv_path), "--ti-ps", "20",
-                           "--t-edge-ps", "6", "-o", str(output)],
+                           "--t-edge-ps", "6", "--run", run, "-o", str(output)],
                           capture_output=True, text=True, timeout=60)
 
 
@@ -29,4 +29,13 @@ def test_garbled_csv_fails(tmp_path):
     result = run_plot(table, tmp_path / "out.png")
     assert result.returncode != 0
     assert "numeric" in result.stderr
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_unnamed_run_fails(tmp_path):
+    table = tmp_path / "bandwidth.csv"
+    table.write_text("f_ghz,gain,gain_rel_db,ti_ps\n0.75,0.8,0,20\n6.25,0.76,-0.45,20\n")
+    result = run_plot(table, tmp_path / "out.png", run=" ")
+    assert result.returncode != 0
+    assert "must be named" in result.stderr
     assert not (tmp_path / "out.png").exists()
