@@ -6,30 +6,34 @@ import numpy as np
 import waveforms
 from waveforms import MeasurementError
 
-BAND = 15e-3
-SETTLE = 10e-12
-DROOP_END = 110e-12
-# the reset gate falls over tens of ps, so the output is followed well past the reset turning on
-RESET_MARGIN = 80e-12
 FULL_SCALE = 0.3
+# hold band and droop limit, 1 % of full scale referred to the input
+BAND_FRACTION = 0.01
+DROOP_SPAN = 100e-12
+# the output is followed until the reset and quad B have both turned on, and a little beyond
+FOLLOW_MARGIN = 60e-12
 MINIMUM_PERIODS = 4
 
 
-def hold_time(time, out, period):
-    """From quad A off until out leaves the band around its value 10 ps later."""
-    start = period.a_off + SETTLE
-    stop = period.reset_on + RESET_MARGIN
+def settled(period):
+    return period.a_off + waveforms.HELD_DELAY
+
+
+def hold_time(time, out, period, band):
+    """From the end of the settling allowance until out leaves the band around its value there."""
+    start = settled(period)
+    stop = min(max(period.reset_on, period.b_on) + FOLLOW_MARGIN, time[-1])
     reference = waveforms.value_at(time, out, start)
     inside = (time > start) & (time <= stop)
     t = np.concatenate(([start], time[inside]))
     deviation = np.abs(np.concatenate(([reference], out[inside])) - reference)
-    outside = np.nonzero(deviation > BAND)[0]
+    outside = np.nonzero(deviation > band)[0]
     if not len(outside):
         raise MeasurementError(
-            f"out stays within {BAND * 1e3:.0f} mV from {start * 1e12:.1f} to {stop * 1e12:.1f} ps")
+            f"out stays within {band * 1e3:.2f} mV from {start * 1e12:.1f} to {stop * 1e12:.1f} ps")
     i = outside[0]
-    leave = t[i - 1] + (BAND - deviation[i - 1]) / (deviation[i] - deviation[i - 1]) * (t[i] - t[i - 1])
-    return leave - period.a_off
+    leave = t[i - 1] + (band - deviation[i - 1]) / (deviation[i] - deviation[i - 1]) * (t[i] - t[i - 1])
+    return leave - start
 
 
 def step_gain(held, inputs, high, low):
@@ -51,9 +55,10 @@ def hold_figures(plot, skip):
     if gain == 0:
         raise MeasurementError("held-value gain is zero")
 
-    holds = [hold_time(time, out, p) for p in periods]
-    droops = [waveforms.value_at(time, out, p.a_off + DROOP_END)
-              - waveforms.value_at(time, out, p.a_off + SETTLE) for p in periods]
+    band = BAND_FRACTION * FULL_SCALE * abs(gain)
+    holds = [hold_time(time, out, p, band) for p in periods]
+    droops = [waveforms.value_at(time, out, settled(p) + DROOP_SPAN) - waveforms.value_at(time, out, settled(p))
+              for p in periods]
     return {
         "hold_ps": min(holds) * 1e12,
         "droop_pct": max(abs(d) for d in droops) / abs(gain) / FULL_SCALE * 100,
@@ -68,7 +73,8 @@ def main():
     options = arguments.parse_args()
 
     plot = waveforms.read_raw(Path(options.dir) / options.raw)
-    waveforms.emit(options.view, hold_figures(plot, options.skip))
+    note = f"held value and hold start {waveforms.HELD_DELAY * 1e12:.0f} ps after quad A off"
+    waveforms.emit(options.view, hold_figures(plot, options.skip), notes=[note])
 
 
 if __name__ == "__main__":

@@ -14,7 +14,8 @@ VIEWS = {
     "model": "the model",
 }
 
-HELD_DELAY = 50e-12
+# settling allowance after quad A off, the same at every corner; every bench takes its held sample there
+HELD_DELAY = 20e-12
 
 
 class MeasurementError(Exception):
@@ -258,16 +259,31 @@ class Period:
         return 0.5 * (self.b_off + self.a_off)
 
 
+def reset_margin(plot):
+    """Gate overdrive of the reset switch nearest to conduction, positive while every switch is off.
+
+    Each gate vector (gate, or gate_NAME for a switch with its own drive) is compared with its own
+    threshold replica (vth, or vth_NAME), so the rising zero crossing is the release of the last
+    switch to open and the falling one the turn-on of the first.
+    """
+    gates = sorted(name for name in plot.vectors if name == "gate" or name.startswith("gate_"))
+    if not gates:
+        raise MeasurementError(f"{plot.path}: vector 'gate' is missing")
+    vcc = plot.vector("vcc")
+    margins = [plot.vector(name) - (vcc - plot.vector("vth" + name[len("gate"):])) for name in gates]
+    return np.min(margins, axis=0)
+
+
 def event_times(plot):
     time = plot.time
-    threshold = plot.vector("gate") - (plot.vector("vcc") - plot.vector("vth"))
+    margin = reset_margin(plot)
     trka = plot.vector("trka")
     trkb = plot.vector("trkb")
     return {
-        "release": crossings(time, threshold, +1),
+        "release": crossings(time, margin, +1),
         "b_off": crossings(time, trkb, -1),
         "a_off": crossings(time, trka, -1),
-        "reset_on": crossings(time, threshold, -1),
+        "reset_on": crossings(time, margin, -1),
         "b_on": crossings(time, trkb, +1),
         "a_on": crossings(time, trka, +1),
     }
@@ -320,9 +336,7 @@ def find_periods(plot, skip=0, minimum=1):
 
 
 def release_times(plot):
-    time = plot.time
-    threshold = plot.vector("gate") - (plot.vector("vcc") - plot.vector("vth"))
-    return crossings(time, threshold, +1)
+    return crossings(plot.time, reset_margin(plot), +1)
 
 
 def captured_span(plot, periods):

@@ -60,7 +60,8 @@ def test_periods_of_ngspice_run():
         assert period.b_on == pytest.approx(base + 205 * PS, abs=0.2 * PS)
         assert period.a_on == pytest.approx(base + 215 * PS, abs=0.2 * PS)
     held = waveforms.held_samples(plot, periods)
-    times = np.array([p.a_off for p in periods]) + 50 * PS
+    # held 20 ps after quad A off, at the end of the settling allowance
+    times = np.array([p.a_off for p in periods]) + 20 * PS
     assert np.allclose(held, 0.02 + 0.08 * np.sin(2 * np.pi * 1e9 * times - np.radians(21.6)), atol=2e-4)
 
 
@@ -175,3 +176,50 @@ def test_window_mean_on_uneven_steps():
     assert waveforms.mean_over(time, signal, 0.5, 3.5) == pytest.approx(2.0)
     with pytest.raises(MeasurementError):
         waveforms.mean_over(time, signal, 3.0, 5.0)
+
+
+# reset switches on their own drives
+
+def split_gate_plot(node_release, across_release, node_on=190, across_on=195, vth_across=0.3):
+    """Node switches on gate, the across switch on gate_across with its own threshold replica."""
+    count = 4
+    events = synthetic.event_table(count, [(node_release * PS, 25 * PS, 45 * PS, node_on * PS, 205 * PS, 215 * PS)] * count)
+    plot = synthetic.channel_plot(events, lambda t: 0 * t)
+    release = [k * synthetic.PERIOD + across_release * PS for k in range(count)]
+    reset_on = [k * synthetic.PERIOD + across_on * PS for k in range(count)]
+    time = plot.time
+    plot.vectors["gate_across"] = synthetic.VCC - 2 * vth_across + synthetic.edge_wave(time, release, reset_on, 0.0, 2 * vth_across)
+    plot.vectors["vth_across"] = np.full_like(time, vth_across)
+    return plot
+
+
+@pytest.mark.parametrize("node_release, across_release", [(18, 22), (22, 18)])
+def test_release_is_the_last_switch_to_open(node_release, across_release):
+    periods = waveforms.find_periods(split_gate_plot(node_release, across_release))
+    assert len(periods) == 4
+    for period in periods:
+        assert period.gap == pytest.approx(25 * PS - 22 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("node_on, across_on", [(185, 195), (195, 185)])
+def test_reset_on_is_the_first_switch_to_conduct(node_on, across_on):
+    periods = waveforms.find_periods(split_gate_plot(20, 20, node_on, across_on))
+    for k, period in enumerate(periods):
+        assert period.reset_on == pytest.approx(k * 250 * PS + 185 * PS, abs=0.05 * PS)
+
+
+def test_each_gate_against_its_own_threshold():
+    # a 0.3 V replica: the across gate crosses 0.15 V from its edge ends, not at the node switches' 0.45 V
+    plot = split_gate_plot(20, 20)
+    time = plot.time
+    edges = [k * synthetic.PERIOD + 20 * PS for k in range(4)]
+    plot.vectors["gate_across"] = synthetic.VCC - 0.6 + synthetic.edge_wave(time, np.array(edges) + 2 * PS, np.array(edges) + 175 * PS, 0.0, 0.6)
+    periods = waveforms.find_periods(plot)
+    assert periods[0].gap == pytest.approx(3 * PS, abs=0.05 * PS)
+
+
+def test_split_gate_without_its_threshold_fails():
+    plot = split_gate_plot(18, 22)
+    del plot.vectors["vth_across"]
+    with pytest.raises(MeasurementError, match="vth_across"):
+        waveforms.find_periods(plot)
