@@ -29,7 +29,7 @@ set trim_l2 = 26e-6
 set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs
-tran 1p 9.4n
+tran 1p 9.7n
 source benches/probes.ngs
 write channel.raw all
 .endc

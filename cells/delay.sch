@@ -245,21 +245,21 @@ C {lab_pin.sym} 2980 200 0 0 {name=l124 lab=p_n}
 C {lab_pin.sym} 3020 230 0 0 {name=l125 lab=e_out}
 C {lab_pin.sym} 3020 200 0 0 {name=l126 lab=gnd}
 T {output pair} 3060 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3000 400 0 0 {name=R14 w=0.5e-6 l=14.35e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3000 400 0 0 {name=R14 w=0.75e-6 l=14.35e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 370 0 0 {name=l127 lab=vquad}
 C {lab_pin.sym} 3000 430 0 0 {name=l128 lab=trk_p}
-T {215 ohm from vquad, 0.27 to 0.35 V swing} 3060 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3000 600 0 0 {name=R15 w=0.5e-6 l=14.35e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {143 ohm from vquad, 0.3 V swing} 3060 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3000 600 0 0 {name=R15 w=0.75e-6 l=14.35e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 570 0 0 {name=l129 lab=vquad}
 C {lab_pin.sym} 3000 630 0 0 {name=l130 lab=trk_n}
 T {215 ohm load} 3060 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=M4 l=0.13u w=10.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.132p as=3.132p pd=22.18u ps=22.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=M4 l=0.13u w=16.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.35p as=4.7p pd=16.78u ps=33.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 3020 770 0 0 {name=l131 lab=e_nt}
 C {lab_pin.sym} 2980 800 0 0 {name=l132 lab=ng}
 C {lab_pin.sym} 3020 830 0 0 {name=l133 lab=gnd}
 C {lab_pin.sym} 3020 800 0 0 {name=l134 lab=gnd}
-T {output tail, about 1.4 mA} 3060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 3000 1000 0 0 {name=R19 w=1e-6 l=13.13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {output tail, about 2.1 mA, so the quads turn off fast enough for the 20 ps settling allowance} 3060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3000 1000 0 0 {name=R19 w=1.5e-6 l=13.13e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 970 0 0 {name=l135 lab=e_out}
 C {lab_pin.sym} 3000 1030 0 0 {name=l136 lab=e_nt}
 T {100 ohm takes 0.15 V so M4 stays under 1.3 V at fast_hot} 3060 980 0 0 0.2 0.2 {}

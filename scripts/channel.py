@@ -72,6 +72,13 @@ def main():
                 stress_values[figure] = value
                 locations[figure] = f"{places[figure]} in {name}"
     figures.update(stress_values)
+
+    # the first period after the parked start saturates the quads briefly, so the forward bias
+    # of steady operation is also given, from the first period that the fit uses
+    start = waveforms.find_periods(plot, options.skip)[0].release
+    steady, places = stress.stress_figures(stress.after(plot, start), devices, options.vbc_cell)
+    figures["quad_vbc_steady_v"] = steady["quad_vbc_max_v"]
+    locations["quad_vbc_steady_v"] = places["quad_vbc_max_v"]
     waveforms.emit(options.view, figures, locations=locations)
 
 

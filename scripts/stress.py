@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import waveforms
-from waveforms import MeasurementError
+from waveforms import MeasurementError, Plot
 
 PINS = {
     "npn13g2": ("c", "b", "e", "s"),
@@ -187,6 +187,14 @@ def base_collector(v):
 def any_pair(v):
     stack = np.vstack([v[pin] for pin in ("d", "g", "s", "b")])
     return np.max(stack, axis=0) - np.min(stack, axis=0)
+
+
+def after(plot, start):
+    """The part of a transient from start on, for figures of steady operation."""
+    keep = plot.time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"{plot.path}: fewer than two points after {start * 1e12:.1f} ps")
+    return Plot(plot.path, plot.name, plot.scale, {name: values[keep] for name, values in plot.vectors.items()})
 
 
 def stress_figures(plot, devices, vbc_cell):

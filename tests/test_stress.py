@@ -148,3 +148,30 @@ def test_command_line():
     assert result.stdout.splitlines()[0] == "# figures from the model"
     assert "vce_max_hv_v = 2" in result.stdout
     assert "# vce_max_hv_v at xdut.xq9" in result.stdout
+
+
+def test_steady_part_drops_the_start(tmp_path):
+    values = {"cb": 0.5, "bb": 0.9, "peaks": {}}
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    time = np.linspace(0, 1e-9, 11)
+    vectors = {"time": time, "vcc": np.full_like(time, 2.5)}
+    for node in ("ca", "ba", "ea", "cb", "bb", "eb", "ch", "bh", "eh", "dm", "gm", "sm", "dp", "gp"):
+        vectors["xtop." + node] = np.full_like(time, values.get(node, 0.0))
+    # 0.6 V of forward bias at the start, 0.4 V from 0.5 ns on
+    vectors["xtop.bb"][1] = 1.1
+    vectors["xtop.bb"][5:] = 0.9
+    vectors["xtop.bb"][:5] = np.where(np.arange(5) == 1, 1.1, 0.0)
+    plot = Plot(tmp_path / "x.raw", "Transient Analysis", "time", vectors)
+    devices = stress.read_devices(tmp_path / "run.sp", tmp_path / "cells.spice")
+    whole, _ = stress.stress_figures(plot, devices, "top")
+    steady, where = stress.stress_figures(stress.after(plot, 0.45e-9), devices, "top")
+    assert whole["quad_vbc_max_v"] == pytest.approx(0.6)
+    assert steady["quad_vbc_max_v"] == pytest.approx(0.4)
+    assert where["quad_vbc_max_v"] == "xtop.xb"
+
+
+def test_steady_part_needs_points(tmp_path):
+    plot = Plot(tmp_path / "x.raw", "", "time", {"time": np.linspace(0, 1e-9, 11), "vcc": np.ones(11)})
+    with pytest.raises(MeasurementError, match="fewer than two points"):
+        stress.after(plot, 0.95e-9)
