@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {integration capacitors, three 50 fF units a node for a common-centroid array; smaller units raise the held gain but let the quads saturate at slow_hot when they turn back on} -100 -560 0 0 0.25 0.25 {}
-T {reset: node switches to vcc carry the quads' 4 mA with about 0.3 V, the across switch equalises the pair} 600 -560 0 0 0.25 0.25 {}
+T {reset: 112 um node switches to vcc carry the quads' 3.6 mA a node, wide enough that the nodes return to their reset level at slow_cold, where 80 um left them 0.3 V under vcc; the across switch equalises the pair} 600 -560 0 0 0.25 0.25 {}
 T {clamps hold x within a Vbe of vcc when the clock is missing and the quads are parked off} 1300 -560 0 0 0.25 0.25 {}
 T {npn13G2v followers see vcc - x + Vbe, up to 1.7 V; eight separate 1 um devices a side average their Vbe mismatch, 0.3 mA each} -100 -60 0 0 0.25 0.25 {}
 T {2.4 mA follower tails, twice the first cut, so the falling side keeps up at the window edge and the output settles within 20 ps of quad A off; npn13G2v because the reset can lift the outputs to within a Vbe of vcc} -100 -30 0 0 0.2 0.2 {}
@@ -36,12 +36,12 @@ C {lab_pin.sym} 300 -420 0 0 {name=l12 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -480 0 0 {name=l13 lab=x_n}
 C {lab_pin.sym} 380 -420 0 0 {name=l14 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -450 0 0 {name=MRP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=15.2p as=16.7p pd=86u ps=96.7u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -450 0 0 {name=MRP l=0.13u w=112u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X ad=20.9p as=22.4p pd=118.6u ps=129.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 660 -420 0 0 {name=l17 lab=x_p}
 C {lab_pin.sym} 620 -450 0 0 {name=l18 lab=gate}
 C {lab_pin.sym} 660 -480 0 0 {name=l19 lab=vcc}
 C {lab_pin.sym} 660 -450 0 0 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MRN l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=15.2p as=16.7p pd=86u ps=96.7u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MRN l=0.13u w=112u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X ad=20.9p as=22.4p pd=118.6u ps=129.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 820 -420 0 0 {name=l21 lab=x_n}
 C {lab_pin.sym} 780 -450 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 820 -480 0 0 {name=l23 lab=vcc}
