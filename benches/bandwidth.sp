@@ -21,7 +21,7 @@ foreach m 3 11 19 23 27 29 35 37 41 45 51 59
   let fin_now = $m * 250e6
   alterparam fin = $&fin_now
   reset
-  tran 1p 3.1n
+  tran 1p 3.35n
   source benches/probes.ngs
   write bw_{$m}.raw time out vin trka trkb gate vcc vth xcm
 end

@@ -108,3 +108,131 @@ Cases of the second review
      - serious
      - The hold bench divides the output droop by the held gain measured in the same run.
      - row droop
+
+Findings on the first cut
+-------------------------
+
+The first transistor-level cut was reviewed from its netlists and waveforms, with its benches rerun at the corner named, the offset contributors measured one group at a time, and the benches and scripts read against their definitions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The reset gate swings in about 60 ps each way (245 ohm on about 190 fF), so the reset turns on 95 to 103 ps after quad A off and is fully on for only about 40 ps. The held output lags x by 6.6 mV at typ and 14.6 mV at slow_hot 10 ps after quad A off, because the falling follower's current drops from 270 to about 120 uA at the window edge.
+     - serious
+     - FIX_C1
+     - rows droop and hold at every corner
+   * - C2
+     - The hold band of 15 mV is 5 % of full scale, five times the droop limit, so the hold row passed at typ while the output still moved.
+     - serious
+     - One settling allowance of 20 ps after quad A off at every corner. The held value is taken at its end, the hold runs from there until the output leaves a band of 1 % of full scale referred to the input by the gain of the same run, and droop is the change over the 100 ps from there.
+     - rows hold and droop, tests of the hold script
+   * - C3
+     - Offset sigma 7.74 mV. Pair A's offset is multiplied by 2.41 and pair B's by 1.36 on the way to the input, because the offset current times the on-resistance of the slow release is held and then integrated, and the across switch opens before the node switches.
+     - serious
+     - FIX_C3
+     - row offset, 30 fixed-seed samples, and the contributors measured again (design notes)
+   * - C4
+     - The sfdr runs at slow_cold and fast_hot find no operating point in the iref reference diodes, so two corners of the row are void.
+     - serious
+     - FIX_C4
+     - row sfdr at every corner, window bench at both ends of the itune range
+   * - C5
+     - The noise bench drives x from ideal sources, so the output followers never count, takes C and gain from the reset state, and prints a window of 20 ps and a gap of 7 ps that no simulation produced.
+     - serious
+     - FIX_C5
+     - row noise, still an estimate from .noise
+   * - C6
+     - The gap and the npn13G2v voltage were goals, which see only row figures, and stood as 'tool:' rows although a row of the project's own configuration can bound any bench figure.
+     - serious
+     - Both are rows of the project's configuration (gap 3 to 7 ps, npn13G2v at most 2.0 V). The release is taken where the last reset switch to open crosses its threshold.
+     - rows gap and vce_hv
+   * - C7
+     - reset_switch read 1.287 V at fast_cold against 1.3 V, and the reset gate rose 25 to 40 mV above vcc in the hold.
+     - minor
+     - FIX_C7
+     - row reset_switch
+   * - C8
+     - Stale follower sizes in the design notes, a bandwidth script that accepted a missing frequency, no test of the temperature path of the noise script, a window plot that named no run, and a wrong cause given for the 7.75 GHz point of that plot.
+     - minor
+     - The notes give the drawn sizes. The bandwidth script takes the list of frequencies and fails when one is missing or unnamed. The noise script's temperature path is tested set, unset and garbled. The plot names the run that made it. The 7.75 GHz input aliases to 0.25 GHz, where eight held samples span under half a cycle and the sine fit cannot tell the tone from its drift term. The sweep now leaves out every input one sixteenth of the sample rate from a multiple of it.
+     - tests of the bandwidth, noise and plot scripts
+
+Findings on the revised plan
+----------------------------
+
+The revised plan was worked through by hand before it was built. Each finding changed the plan as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+   * - P1
+     - With a duty skew of 15 ps quad B turns back on 120 ps after quad A off, so a 120 ps hold and a 20 ps gate edge overrun it.
+     - serious
+     - The reset starts to turn on at least 110 ps after quad A off, quad B turns back on at least 120 ps after it, and the quads' off phase is lengthened.
+   * - P2
+     - A resistor pull-up fast enough for the reset gate needs about 48 ohm and 21 mA.
+     - serious
+     - Active drive on both edges, or a split reset with a large across switch and small node switches on separate drives.
+   * - P3
+     - kT/C at 85 C raises the noise total to about 840 uV, and a held gain of 0.75 at slow_hot still leaves about 710 uV.
+     - serious
+     - Held gain of at least 0.8 at slow_hot, through a smaller C_int with its headroom checked at T_i = 20 ps.
+   * - P4
+     - The fixes give about 5.0 mV of offset sigma, and a 30-sample estimate reads 1.16 sigma or more one time in ten.
+     - serious
+     - The design aims at 4.3 mV.
+   * - P5
+     - Counted from quad A off, a 100 ps hold leaves only 90 ps of settled output.
+     - serious
+     - The hold is counted from the end of the settling allowance.
+   * - P6
+     - The node switches can be off while the across switch still conducts, so a gap taken from the node switches alone misses the release.
+     - minor
+     - The release is taken where the last switch to open crosses its threshold.
+   * - P7
+     - The 64 ohm on-resistance quoted for a node switch is its value during the release. Fully on it is about 30 ohm (0.11 V at 3.6 mA).
+     - minor
+     - Corrected. The residue of the previous sample comes from the edges.
+
+Experiments on the timing
+-------------------------
+
+The revised timing was tried on the first cut with the reset gates driven from bench sources (20 ps edges, separate node and across drives, reset starting 110 to 120 ps after quad A off, across switch opening last, gap 5 ps). A second run added doubled follower tails and delay output stages at twice their current. These were bench experiments on the first cut only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Result
+     - Consequence
+   * - E1
+     - With ideal gates droop was still 4.3 %FS at typ and 12.1 %FS at slow_hot. From 10 to 30 ps after quad A off the output moved 4.2 and 11.3 %FS, 3.6 and 8.3 %FS of it from the followers and 3.0 %FS at slow_hot from quad A's turn-off tail on x.
+     - Settling, not the reset, limits droop and hold. A settling allowance of at most 20 ps, faster followers at the window edge and a faster quad A turn-off at slow_hot.
+   * - E2
+     - With a duty skew near 15 ps quad B turns back on about 120 ps after quad A off, and much more skew would stop the clock buffer from switching cleanly.
+     - The period has no slack. Gap, window, settling, hold and reset must fit in 5 + 20 + 20 + 100 + 105 ps.
+   * - E3
+     - Pair A and B offset factors of 2.11 and 1.05 with ideal gates. About a quarter comes from the on-resistance while the reset is on, and the order in which the switches open moves them by 2 % or less.
+     - A release near 5 ps, a small differential reset time constant, a gap near 3 ps, and more separate instances in the gm pairs, quads and followers.
+   * - E4
+     - The hold bench gives a residue of 0.13 % of the previous sample.
+     - The residue does not explain the 7.75 GHz point of the window plot (see C8).
+   * - E5
+     - Doubled follower tails settled in 20.9 ps at slow_hot and 10.2 ps at typ, and 18.5 and 9.5 ps with the delay output stages at twice their current. Four times the follower tails took 29.8 ps with a 0.56 %FS undershoot.
+     - The 20 ps allowance is kept and the current is booked in the power budget.
+   * - E6
+     - At slow_hot quad B starts to move the output about 105 ps after quad A off, while its drive crosses zero at 127 ps.
+     - The quads' off phase must grow by about 20 ps, through delay cells whose turn-on edge lags their turn-off edge or through sharper turn-on edges.

@@ -144,7 +144,9 @@ def test_transient_gains_and_timing():
     assert timing["gain_x"] == pytest.approx(0.8, rel=1e-6)
     assert timing["ti_ps"] == pytest.approx(20.0, abs=1e-3)
     assert timing["gap_ps"] == pytest.approx(5.0, abs=1e-3)
-    assert timing["sample_ps"] == pytest.approx(75.0, abs=1e-3)
+    # release to held sample: the 5 ps gap, the 20 ps window and the settling allowance
+    assert timing["sample_ps"] == pytest.approx(25.0 + waveforms.HELD_DELAY * 1e12, abs=1e-3)
+    assert timing["sample_ps"] == pytest.approx(45.0, abs=1e-3)
 
 
 def test_transient_with_too_few_periods_fails():
