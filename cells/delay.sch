@@ -227,11 +227,11 @@ C {lab_pin.sym} 2520 370 0 0 {name=l113 lab=e_x}
 C {lab_pin.sym} 2480 400 0 0 {name=l114 lab=nb}
 C {lab_pin.sym} 2520 430 0 0 {name=l115 lab=e_xt}
 C {lab_pin.sym} 2520 400 0 0 {name=l116 lab=gnd}
-T {0.19 mA tail, hv because its collector sits one Vbe under vcc} 2560 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2500 600 0 0 {name=R13 w=0.5e-6 l=144.40e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {latch tail of about 0.1 mA, hv because its collector sits one Vbe under vcc} 2560 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2500 600 0 0 {name=R13 w=0.5e-6 l=288.80e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 570 0 0 {name=l117 lab=e_xt}
 C {lab_pin.sym} 2500 630 0 0 {name=l118 lab=gnd}
-T {2k, same drop as the bias diode} 2560 580 0 0 0.2 0.2 {}
+T {4k: at 0.2 mA the latch had a dc loop gain near 3 and was bistable wherever ngspice's gmin and source stepping took the preamplifier's drive away, which lost the operating point at fast_hot; at 0.1 mA its loop gain is near 1.5} 2560 580 0 0 0.2 0.2 {}
 T {output} 2960 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3020 -30 0 0 {name=l119 lab=trk_n}
