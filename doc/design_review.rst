@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Holdwin was reviewed before any design work, and a second set of cases was raised later from the plan and the specification alone. This table keeps every finding with the case that fails, its severity, the fix and the bench figure or row that covers it. A row of the specification named here is judged by ``signoff run signoff/holdwin.toml`` at every corner unless the row itself names fewer.
+The plan of Holdwin was reviewed before any design work, and a second set of cases was raised later from the plan and the specification alone. The first transistor-level cut was then reviewed, the plan revised and reviewed again, and its timing tried in bench experiments. This table keeps every finding with the case that fails, its severity, the fix and the bench figure or row that covers it. A row of the specification named here is judged by ``signoff run signoff/holdwin.toml`` at every corner unless the row itself names fewer.
 
 Findings of the first review
 ----------------------------
@@ -96,8 +96,8 @@ Cases of the second review
    * - S2
      - The assembled core is never checked by LVS or extracted as one layout, so a swap of ib_p and ib_n between gm and switch would pass.
      - serious
-     - Not built yet. The core is to be drawn and extracted as one cell.
-     - pending key layout
+     - The core (gm, switch and integrator) is drawn and extracted as one cell, so LVS compares the ia, ib and x wires between its blocks. A planted layout fault swaps ib_p and ib_n between gm and switch.
+     - LVS of the core configuration and its layout fault
    * - S3
      - With no clock, the duty skew parks the buffer in the integrate state, both quads off, and the integrator nodes float down until the followers break down.
      - serious
@@ -126,7 +126,7 @@ The first transistor-level cut was reviewed from its netlists and waveforms, wit
    * - C1
      - The reset gate swings in about 60 ps each way (245 ohm on about 190 fF), so the reset turns on 95 to 103 ps after quad A off and is fully on for only about 40 ps. The held output lags x by 6.6 mV at typ and 14.6 mV at slow_hot 10 ps after quad A off, because the falling follower's current drops from 270 to about 120 uA at the window edge.
      - serious
-     - FIX_C1
+     - The output settles within the 20 ps allowance: each quad device is two separate instances, eight followers a side run from 2.4 mA tails, and the delay output stages run at 1.5 times the first cut's current. A larger termination offset in the clock buffer and a tap at three quarters of its load for rst_p lengthen the quads' off phase and turn the reset on later. A 35 ohm rsil under the rst_n follower delays the turn-on further, and the rst_n sink, an rsil into a diode, follows the supply and temperature as delay_b does, which keeps the release just ahead of quad B. The gate keeps its resistor load and clamp, because every cheaper drive that was tried released late or left the nodes unreset at slow_hot (design notes).
      - rows droop and hold at every corner
    * - C2
      - The hold band of 15 mV is 5 % of full scale, five times the droop limit, so the hold row passed at typ while the output still moved.
@@ -136,17 +136,17 @@ The first transistor-level cut was reviewed from its netlists and waveforms, wit
    * - C3
      - Offset sigma 7.74 mV. Pair A's offset is multiplied by 2.41 and pair B's by 1.36 on the way to the input, because the offset current times the on-resistance of the slow release is held and then integrated, and the across switch opens before the node switches.
      - serious
-     - FIX_C3
+     - Eight separate gm instances a side in each pair, each quad device as two instances, eight separate followers a side, and the release held 3 to 7 ps before quad B off by the gap row. The node and across switches still share one gate.
      - row offset, 30 fixed-seed samples, and the contributors measured again (design notes)
    * - C4
      - The sfdr runs at slow_cold and fast_hot find no operating point in the iref reference diodes, so two corners of the row are void.
      - serious
-     - FIX_C4
+     - The cause was the delay cell's output latch, not the references. With a dc loop gain near 3 it was bistable wherever ngspice's gmin and source stepping took the preamplifier's drive away, and the failed continuation drove the self-heating HBTs to NaN. The latch tail is halved, and an operating point is found at every itune from 15 to 50 uA at every corner. The 1 Mohm bleeds on iref and itune stay, and the reference diodes have self-heating again.
      - row sfdr at every corner, window bench at both ends of the itune range
    * - C5
      - The noise bench drives x from ideal sources, so the output followers never count, takes C and gain from the reset state, and prints a window of 20 ps and a gap of 7 ps that no simulation produced.
      - serious
-     - FIX_C5
+     - The bench takes T_i, the gap and the held gains from a trimmed transient of the channel in the same deck. It simulates the window and gap states with the core's x nodes held through ammeters, and the hold state of the whole channel with the reset and quads off and the followers into their loads. These and the reset kT/C at the analysis temperature are added in quadrature. No constant is printed as a figure.
      - row noise, still an estimate from .noise
    * - C6
      - The gap and the npn13G2v voltage were goals, which see only row figures, and stood as 'tool:' rows although a row of the project's own configuration can bound any bench figure.
@@ -156,7 +156,7 @@ The first transistor-level cut was reviewed from its netlists and waveforms, wit
    * - C7
      - reset_switch read 1.287 V at fast_cold against 1.3 V, and the reset gate rose 25 to 40 mV above vcc in the hold.
      - minor
-     - FIX_C7
+     - The mirror and clamp were resized so that every terminal pair stays at least 50 mV under 1.3 V at every corner. The gate still rises about 30 mV above vcc late in the hold, where rst_n couples through the driver's collector-base capacitance. A 40 fF cap_cmim from rst_p halved this but delayed the release by 2 ps, so it was not kept.
      - row reset_switch
    * - C8
      - Stale follower sizes in the design notes, a bandwidth script that accepted a missing frequency, no test of the temperature path of the noise script, a window plot that named no run, and a wrong cause given for the 7.75 GHz point of that plot.
