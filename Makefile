@@ -41,7 +41,21 @@ mc: netlist
 test:
 	python3 -m pytest -q tests
 
-layout model datasheet linearity-long:
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/netlist/core.spice: cells/core.spice build/netlist/gm.spice build/netlist/switch.spice build/netlist/integrator.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		build/netlist/gm.spice build/netlist/switch.spice build/netlist/integrator.spice cells/core.spice > $@
+
+build/gds/core.gds: layout/core.tcl layout/pcells.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+
+layout: build/netlist/core.spice build/gds/core.gds
+	signoff run signoff/core.toml
+
+model datasheet linearity-long:
 	@echo "make $@ is not built yet; it stands as the key $@ in signoff/pending"
 	@exit 1
 

@@ -122,22 +122,3 @@ C {lab_pin.sym} 1100 230 0 0 {name=l78 lab=gnd}
 C {sg13g2_pr/rsil.sym} 1200 200 0 0 {name=RTBN w=1e-6 l=18.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l79 lab=eb_n}
 C {lab_pin.sym} 1200 230 0 0 {name=l80 lab=gnd}
-T {estimated wire loads} 1000 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 450 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 420 0 0 {name=l81 lab=inp}
-C {lab_pin.sym} 1000 480 0 0 {name=l82 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1080 450 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1080 420 0 0 {name=l83 lab=inn}
-C {lab_pin.sym} 1080 480 0 0 {name=l84 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1160 450 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1160 420 0 0 {name=l85 lab=ea_p}
-C {lab_pin.sym} 1160 480 0 0 {name=l86 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1240 450 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1240 420 0 0 {name=l87 lab=ea_n}
-C {lab_pin.sym} 1240 480 0 0 {name=l88 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1320 450 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1320 420 0 0 {name=l89 lab=eb_p}
-C {lab_pin.sym} 1320 480 0 0 {name=l90 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1400 450 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1400 420 0 0 {name=l91 lab=eb_n}
-C {lab_pin.sym} 1400 480 0 0 {name=l92 lab=gnd}

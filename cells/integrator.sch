@@ -93,22 +93,6 @@ C {lab_pin.sym} 120 250 0 0 {name=l54 lab=gnd}
 C {sg13g2_pr/rsil.sym} 120 360 0 0 {name=RTN w=1e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 330 0 0 {name=l55 lab=etn}
 C {lab_pin.sym} 120 390 0 0 {name=l56 lab=gnd}
-T {estimated wire loads} 300 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 300 120 0 0 {name=l57 lab=x_p}
-C {lab_pin.sym} 300 180 0 0 {name=l58 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 380 150 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 380 120 0 0 {name=l59 lab=x_n}
-C {lab_pin.sym} 380 180 0 0 {name=l60 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 460 150 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 460 120 0 0 {name=l61 lab=gate}
-C {lab_pin.sym} 460 180 0 0 {name=l62 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 540 150 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 540 120 0 0 {name=l63 lab=outp}
-C {lab_pin.sym} 540 180 0 0 {name=l64 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 620 150 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 620 120 0 0 {name=l65 lab=outn}
-C {lab_pin.sym} 620 180 0 0 {name=l66 lab=gnd}
 T {reset driver: an npn13G2v pair pulling the gates down to a clamp 1.0 to 1.1 V below vcc} 600 -60 0 0 0.25 0.25 {}
 T {its tail is a constant 12 mA mirrored from vbn, and the clamp QCL, not the tail, sets the low gate level} 600 -30 0 0 0.2 0.2 {}
 T {npn13G2v near the current density of the vbn reference, so RREF sees its 0.4 V; its collector sits a PMOS Vgs under vcc} 760 190 0 0 0.2 0.2 {}
@@ -170,12 +154,6 @@ C {lab_pin.sym} 1620 280 0 0 {name=d49 lab=gate}
 C {lab_pin.sym} 1580 250 0 0 {name=d50 lab=pg}
 C {lab_pin.sym} 1620 220 0 0 {name=d51 lab=vcc}
 C {lab_pin.sym} 1620 250 0 0 {name=d52 lab=vcc}
-C {sg13g2_pr/cap_cpara.sym} 1700 150 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 120 0 0 {name=d53 lab=tail}
-C {lab_pin.sym} 1700 180 0 0 {name=d54 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1780 150 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1780 120 0 0 {name=d55 lab=pg}
-C {lab_pin.sym} 1780 180 0 0 {name=d56 lab=gnd}
 T {clamp: the gate slews at the full tail current until Vbe plus 16 ohm of drop is reached, so the reset PMOS get about 1.0 V at the slow corners} 1860 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 250 0 0 {name=QCL model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1920 220 0 0 {name=d57 lab=vcc}

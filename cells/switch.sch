@@ -60,22 +60,3 @@ C {lab_pin.sym} 570 170 0 0 {name=l29 lab=vcc}
 C {lab_pin.sym} 530 200 0 0 {name=l30 lab=trkb_n}
 C {lab_pin.sym} 570 230 0 0 {name=l31 lab=ib_n}
 C {lab_pin.sym} 570 200 0 0 {name=l32 lab=gnd}
-T {estimated wire loads} 800 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=x_p}
-C {lab_pin.sym} 800 30 0 0 {name=l34 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 880 0 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 880 -30 0 0 {name=l35 lab=x_n}
-C {lab_pin.sym} 880 30 0 0 {name=l36 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 0 0 0 {name=CW3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l37 lab=ia_p}
-C {lab_pin.sym} 960 30 0 0 {name=l38 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=CW4 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 0 {name=l39 lab=ia_n}
-C {lab_pin.sym} 1040 30 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1120 0 0 0 {name=CW5 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 0 {name=l41 lab=ib_p}
-C {lab_pin.sym} 1120 30 0 0 {name=l42 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW6 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l43 lab=ib_n}
-C {lab_pin.sym} 1200 30 0 0 {name=l44 lab=gnd}
