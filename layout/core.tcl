@@ -49,14 +49,29 @@ set integrator_rsil {
 }
 
 set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n outp outn vcmi vbn vcc gnd}
+# track order in the channels, from the bottom: the integration nodes and the quad emitters first,
+# so that their stubs stay short, and the supplies last
+set net_order {x_p x_n ia_p ia_n ib_p ib_n gate pg outp outn inp inn ea_p ea_n eb_p eb_n
+    trka_p trka_n trkb_p trkb_n etp etn tail rst_p rst_n}
 set supplies {vcc gnd}
 
-# track order in the channels, so that each differential pair runs side by side
-set net_order {gnd vcc x_p x_n ia_p ia_n ib_p ib_n inp inn ea_p ea_n eb_p eb_n
-    trka_p trka_n trkb_p trkb_n outp outn etp etn gate pg tail rst_p rst_n}
+# these nets run to spines at the left edge, next to the devices that share them,
+# and keep a wider space to their neighbours, because every fF on them lowers the held gain
+set left_nets {x_p x_n ia_p ia_n ib_p ib_n}
+set quiet_nets {x_p x_n}
+
+# nets that a row takes down to the channel below it instead of up; the gm and switch rows share
+# one channel for ia and ib, and every integration node device reaches x in the channel over the capacitors
+set down_nets {
+    2 {inp inn ea_p ea_n eb_p eb_n}
+    3 {ia_p ia_n ib_p ib_n}
+    5 {x_p x_n}
+    7 *
+}
 
 # drawing rules in um
-set device_gap 1.5
+# space between neighbours in a row; npn cells carry their own substrate ring margin
+set device_gap {npn_device 0.4 cap_device 0.6 mos_device 1.5 rsil_device 1.5}
 set tap_pitch 0.65
 set pad 0.38
 set cut 0.2
@@ -64,10 +79,11 @@ set stub_width 0.3
 set supply_stub_width 0.4
 set track_width 0.5
 set supply_track_width 2.0
-set track_space 0.6
+set track_space 1.0
+set quiet_space 2.5
 set spine_width 0.6
 set supply_spine_width 3.0
-set spine_space 0.8
+set spine_space 1.0
 set channel_margin 1.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -121,7 +137,7 @@ proc npn_cell {size} {
     source $stem.tcl
     gds readonly true
     gds read $stem.gds
-    load core
+    load $::target
     return $name
 }
 
@@ -150,7 +166,7 @@ proc generated_cell {kind arguments labels} {
         lassign [box values] x1 y1 x2 y2
         set label_at($cell,$label) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
     }
-    load core
+    load $::target
     set generated($key) $cell
     return $cell
 }
@@ -158,9 +174,78 @@ proc generated_cell {kind arguments labels} {
 # taps: each terminal is lifted to a metal3 pad, and a metal3 stub later runs up from it to its track
 set taps {}
 
+# a channel holds two groups of tracks: the lower one (2 n) serves the row under it,
+# the upper one (2 n + 1) the row over it, so that stubs from both sides never overlap
+proc group_of {net row} {
+    global down_nets merged
+    set down [expr {[dict exists $down_nets $row] ? [dict get $down_nets $row] : {}}]
+    if {$down eq "*" || [lsearch -exact $down $net] >= 0} {
+        if {[dict exists $merged [expr {$row - 1}]]} {
+            return [expr {2 * $row - 2}]
+        }
+        return [expr {2 * $row - 1}]
+    }
+    return [expr {2 * $row}]
+}
+
+# a channel whose two groups share nets gets one group when no stub from below would cross a stub
+# from above: lower-only nets at the bottom, shared nets next, upper-only nets at the top
+proc merge_channels {} {
+    global taps merged group_order stub_width supply_stub_width
+    set merged [dict create]
+    set group_order [dict create]
+    set groups [lsort -unique -integer [lmap tap $taps {lindex $tap 1}]]
+    foreach group $groups {
+        if {$group % 2 == 1 || [lsearch $groups [expr {$group + 1}]] < 0} {
+            continue
+        }
+        set lower {}
+        set upper {}
+        foreach tap $taps {
+            lassign $tap net tap_group
+            if {$tap_group == $group && $net ni $lower} {
+                lappend lower $net
+            } elseif {$tap_group == $group + 1 && $net ni $upper} {
+                lappend upper $net
+            }
+        }
+        set shared [lmap net $lower {expr {$net in $upper ? $net : [continue]}}]
+        if {![llength $shared]} {
+            continue
+        }
+        set order [concat \
+            [lsort -command by_rank [lmap net $lower {expr {$net in $shared ? [continue] : $net}}]] \
+            [lsort -command by_rank $shared] \
+            [lsort -command by_rank [lmap net $upper {expr {$net in $shared ? [continue] : $net}}]]]
+
+        set clear 1
+        foreach low $taps {
+            lassign $low net_low group_low x_low
+            if {$group_low != $group} {
+                continue
+            }
+            foreach high $taps {
+                lassign $high net_high group_high x_high
+                if {$group_high != $group + 1 || $net_high eq $net_low} {
+                    continue
+                }
+                set reach [expr {([width_of $net_low $stub_width $supply_stub_width] \
+                    + [width_of $net_high $stub_width $supply_stub_width]) / 2.0 + 0.3}]
+                if {abs($x_low - $x_high) < $reach && [lsearch $order $net_high] <= [lsearch $order $net_low]} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} {
+            dict set merged [expr {$group / 2}] 1
+            dict set group_order $group $order
+        }
+    }
+}
+
 proc tap {net row x y} {
     global taps
-    lappend taps [list $net $row $x $y]
+    lappend taps [list $net [group_of $net $row] $x $y]
 }
 
 proc via12 {x y} {
@@ -327,12 +412,18 @@ proc row {number base devices} {
     global device_gap row_tops right_edge
     set x 0.0
     set high $base
+    set previous ""
     foreach device $devices {
         set kind [lindex $device 0]
+        if {$previous ne ""} {
+            set x [expr {$x + max([dict get $device_gap $kind], [dict get $device_gap $previous])}]
+        }
         lassign [$kind {*}[lrange $device 1 end] $number $x $base] x1 x2 y1 y2
         set high [expr {max($high, $y2)}]
-        set x [expr {$x2 + $device_gap}]
+        set x $x2
+        set previous $kind
     }
+    set x [expr {$x + 1.5}]
     set right_edge [expr {max($right_edge, $x)}]
     lappend row_tops $number $high
     return $high
@@ -355,7 +446,7 @@ proc gm_devices {} {
             if {[string index $side 1] eq "p"} {
                 incr index $gm_side
             }
-            lappend devices [list npn_device $prefix$index $gm_npn [list C $collector B $base E $emitter]]
+            lappend devices [list npn_device gm_$prefix$index $gm_npn [list C $collector B $base E $emitter]]
         }
     }
     return $devices
@@ -364,14 +455,14 @@ proc gm_devices {} {
 proc gm_resistors {} {
     global termination degeneration gm_tail
     return [list \
-        [list rsil_device RTAP $gm_tail {R1 ea_p R2 gnd}] \
-        [list rsil_device RTBP $gm_tail {R1 eb_p R2 gnd}] \
-        [list rsil_device RTP $termination {R1 inp R2 vcmi}] \
-        [list rsil_device RDA $degeneration {R1 ea_p R2 ea_n}] \
-        [list rsil_device RDB $degeneration {R1 eb_p R2 eb_n}] \
-        [list rsil_device RTN $termination {R1 inn R2 vcmi}] \
-        [list rsil_device RTBN $gm_tail {R1 eb_n R2 gnd}] \
-        [list rsil_device RTAN $gm_tail {R1 ea_n R2 gnd}]]
+        [list rsil_device gm_RTAP $gm_tail {R1 ea_p R2 gnd}] \
+        [list rsil_device gm_RTBP $gm_tail {R1 eb_p R2 gnd}] \
+        [list rsil_device gm_RTP $termination {R1 inp R2 vcmi}] \
+        [list rsil_device gm_RDA $degeneration {R1 ea_p R2 ea_n}] \
+        [list rsil_device gm_RDB $degeneration {R1 eb_p R2 eb_n}] \
+        [list rsil_device gm_RTN $termination {R1 inn R2 vcmi}] \
+        [list rsil_device gm_RTBN $gm_tail {R1 eb_n R2 gnd}] \
+        [list rsil_device gm_RTAN $gm_tail {R1 ea_n R2 gnd}]]
 }
 
 # switch: the x_p half mirrors the x_n half
@@ -386,7 +477,7 @@ proc quad_devices {} {
     set devices {}
     foreach {name terminals} $quads {
         for {set copy 1} {$copy <= $quad_copies} {incr copy} {
-            set label [expr {$quad_copies > 1 ? "${name}_$copy" : $name}]
+            set label [expr {$quad_copies > 1 ? "switch_${name}_$copy" : "switch_$name"}]
             lappend devices [list npn_device $label $quad_npn $terminals]
         }
     }
@@ -396,42 +487,60 @@ proc quad_devices {} {
 # integration capacitors: x_p and x_n units in ABBA order, one grounded dummy at each end
 proc cap_devices {} {
     global cap_unit cap_side
-    set devices [list [list cap_device CD1 $cap_unit gnd]]
+    set devices [list [list cap_device integrator_CD1 $cap_unit gnd]]
     set count [dict create p 0 n 0]
     for {set unit 0} {$unit < 2 * $cap_side} {incr unit} {
         set side [expr {($unit % 4 == 0 || $unit % 4 == 3) ? "p" : "n"}]
         dict incr count $side
         set name [string toupper "C$side"][dict get $count $side]
-        lappend devices [list cap_device $name $cap_unit x_$side]
+        lappend devices [list cap_device integrator_$name $cap_unit x_$side]
     }
-    lappend devices [list cap_device CD2 $cap_unit gnd]
+    lappend devices [list cap_device integrator_CD2 $cap_unit gnd]
     return $devices
 }
 
-proc integrator_npn_devices {} {
-    global integrator_npn follower_npn follower_side
+# integration node devices: reset switches, then the clamps flanking the followers
+proc touches_x {terminals} {
+    return [expr {"x_p" in [dict values $terminals] || "x_n" in [dict values $terminals]}]
+}
+
+proc integrator_x_devices {} {
+    global integrator_npn integrator_mos follower_npn follower_side
     set devices {}
-    foreach {name size terminals} [lrange $integrator_npn 0 8] {
-        lappend devices [list npn_device $name $size $terminals]
+    foreach {name kind size terminals} $integrator_mos {
+        if {[touches_x $terminals]} {
+            lappend devices [list mos_device integrator_$name $kind $size $terminals]
+        }
     }
+    set clamps {}
+    foreach {name size terminals} $integrator_npn {
+        if {[touches_x $terminals]} {
+            lappend clamps [list npn_device integrator_$name $size $terminals]
+        }
+    }
+    lappend devices [lindex $clamps 0]
     set count [dict create p 0 n 0]
     for {set unit 0} {$unit < 2 * $follower_side} {incr unit} {
         set side [expr {($unit % 4 == 0 || $unit % 4 == 3) ? "p" : "n"}]
         dict incr count $side
         set name [string toupper "QF$side"][dict get $count $side]
-        lappend devices [list npn_device $name $follower_npn [list C vcc B x_$side E out$side]]
+        lappend devices [list npn_device integrator_$name $follower_npn [list C vcc B x_$side E out$side]]
     }
-    foreach {name size terminals} [lrange $integrator_npn 9 end] {
-        lappend devices [list npn_device $name $size $terminals]
-    }
-    return $devices
+    return [concat $devices [lrange $clamps 1 end]]
 }
 
-proc integrator_mos_devices {} {
-    global integrator_mos
+proc integrator_other_devices {} {
+    global integrator_npn integrator_mos
     set devices {}
+    foreach {name size terminals} $integrator_npn {
+        if {![touches_x $terminals]} {
+            lappend devices [list npn_device integrator_$name $size $terminals]
+        }
+    }
     foreach {name kind size terminals} $integrator_mos {
-        lappend devices [list mos_device $name $kind $size $terminals]
+        if {![touches_x $terminals]} {
+            lappend devices [list mos_device integrator_$name $kind $size $terminals]
+        }
     }
     return $devices
 }
@@ -440,7 +549,7 @@ proc integrator_rsil_devices {} {
     global integrator_rsil
     set devices {}
     foreach {name size terminals} $integrator_rsil {
-        lappend devices [list rsil_device $name $size $terminals]
+        lappend devices [list rsil_device integrator_$name $size $terminals]
     }
     return $devices
 }
@@ -449,7 +558,11 @@ proc integrator_rsil_devices {} {
 # and nets that leave the row or reach a port run on a metal5 spine at the right
 proc net_rank {net} {
     global net_order
+    global supplies
     set rank [lsearch -exact $net_order $net]
+    if {[lsearch -exact $supplies $net] >= 0} {
+        return [expr {[llength $net_order] + 1}]
+    }
     return [expr {$rank < 0 ? [llength $net_order] : $rank}]
 }
 
@@ -463,45 +576,67 @@ proc width_of {net signal supply} {
     return [expr {[lsearch -exact $supplies $net] >= 0 ? $supply : $signal}]
 }
 
-proc channel {number bottom} {
-    global taps track_width supply_track_width track_space track_at
-    set nets {}
-    foreach tap $taps {
-        lassign $tap net row
-        if {$row == $number && [lsearch -exact $nets $net] < 0} {
-            lappend nets $net
-        }
+proc device_nets {device} {
+    lassign $device kind name
+    if {$kind eq "cap_device"} {
+        return [list [lindex $device 3] gnd]
     }
-    set y [expr {$bottom + $track_space}]
-    foreach net [lsort -command by_rank $nets] {
-        set width [width_of $net $track_width $supply_track_width]
-        set track_at($number,$net) [expr {$y + $width / 2.0}]
-        set y [expr {$y + $width + $track_space}]
+    return [dict values [lindex $device end]]
+}
+
+proc channel {number bottom} {
+    global track_width supply_track_width track_space quiet_space quiet_nets track_at group_nets group_order
+    set y $bottom
+    foreach group [list [expr {2 * $number}] [expr {2 * $number + 1}]] {
+        set nets [expr {[dict exists $group_nets $group] ? [dict get $group_nets $group] : {}}]
+        if {[dict exists $group_order $group]} {
+            set nets [dict get $group_order $group]
+        } else {
+            set nets [lsort -command by_rank $nets]
+        }
+        foreach net $nets {
+            set width [width_of $net $track_width $supply_track_width]
+            set space [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : $track_space}]
+            set y [expr {$y + $space}]
+            set track_at($group,$net) [expr {$y + $width / 2.0}]
+            set y [expr {$y + $width + $space}]
+        }
     }
     return $y
 }
 
 proc draw_wiring {} {
-    global taps track_at ports right_edge spine_width supply_spine_width spine_space
+    global taps track_at ports right_edge spine_width supply_spine_width spine_space left_nets quiet_nets quiet_space
     global stub_width supply_stub_width track_width supply_track_width cut
 
-    # rows each net touches
-    set rows_of [dict create]
+    # track groups each net reaches
+    set channels_of [dict create]
     foreach tap $taps {
         lassign $tap net row
-        if {![dict exists $rows_of $net] || [lsearch -exact [dict get $rows_of $net] $row] < 0} {
-            dict lappend rows_of $net $row
+        if {![dict exists $channels_of $net] || [lsearch -exact [dict get $channels_of $net] $row] < 0} {
+            dict lappend channels_of $net $row
         }
     }
 
-    # one spine for each net that leaves its row or reaches a port
+    # one spine for each net with more than one track: at the left edge for the nets kept short
+    # and for those that stay in one channel, at the right edge for the rest
     set spine_x [dict create]
-    set x [expr {$right_edge + $spine_space}]
-    foreach net [lsort -command by_rank [dict keys $rows_of]] {
-        if {[llength [dict get $rows_of $net]] > 1 || [lsearch -exact $ports $net] >= 0} {
-            set width [width_of $net $spine_width $supply_spine_width]
-            dict set spine_x $net [expr {$x + $width / 2.0}]
-            set x [expr {$x + $width + $spine_space}]
+    set right [expr {$right_edge + $spine_space}]
+    set left [expr {-2 * $spine_space}]
+    foreach net [lsort -command by_rank [dict keys $channels_of]] {
+        if {[llength [dict get $channels_of $net]] == 1} {
+            continue
+        }
+        set width [width_of $net $spine_width $supply_spine_width]
+        set channels [lsort -unique [lmap group [dict get $channels_of $net] {expr {$group / 2}}]]
+        if {[lsearch -exact $left_nets $net] >= 0 || [llength $channels] == 1} {
+            set space [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : $spine_space}]
+            set left [expr {$left - $space}]
+            dict set spine_x $net [expr {$left - $width / 2.0}]
+            set left [expr {$left - $width - $space}]
+        } else {
+            dict set spine_x $net [expr {$right + $width / 2.0}]
+            set right [expr {$right + $width + $spine_space}]
         }
     }
 
@@ -512,7 +647,7 @@ proc draw_wiring {} {
         set y $track_at($row,$net)
         set width [width_of $net $stub_width $supply_stub_width]
         set half [expr {$width / 2.0}]
-        rect m3 [expr {$xt - $half}] [expr {$yt - $half}] [expr {$xt + $half}] [expr {$y + $half}]
+        rect m3 [expr {$xt - $half}] [expr {min($yt, $y) - $half}] [expr {$xt + $half}] [expr {max($yt, $y) + $half}]
         square via3 $xt $y $width
         set key $row,$net
         if {[dict exists $span $key]} {
@@ -533,26 +668,43 @@ proc draw_wiring {} {
         if {[dict exists $spine_x $net]} {
             set xs [dict get $spine_x $net]
             set spine_half [expr {[width_of $net $spine_width $supply_spine_width] / 2.0}]
+            set low [expr {min($low, $xs - $spine_half + $half)}]
             set high [expr {max($high, $xs + $spine_half - $half)}]
             square via4 $xs $y [expr {min($width, 2 * $spine_half)}]
         }
         rect m4 [expr {$low - $half}] [expr {$y - $half}] [expr {$high + $half}] [expr {$y + $half}]
     }
 
-    # spines, with the port labels on them
+    # spines, with the labels on them
     dict for {net xs} $spine_x {
         set low 1e9
         set high -1e9
-        foreach row [dict get $rows_of $net] {
+        foreach row [dict get $channels_of $net] {
             set low [expr {min($low, $track_at($row,$net))}]
             set high [expr {max($high, $track_at($row,$net))}]
         }
         set half [expr {[width_of $net $spine_width $supply_spine_width] / 2.0}]
         set high [expr {max($high, $low + 2.0)}]
         rect m5 [expr {$xs - $half}] [expr {$low - $half}] [expr {$xs + $half}] [expr {$high + $half}]
+        box [snap [expr {$xs - $half}]]um [snap [expr {$high - 0.5}]]um [snap [expr {$xs + $half}]]um [snap [expr {$high + $half}]]um
+        label $net c metal5
         if {[lsearch -exact $ports $net] >= 0} {
-            box [snap [expr {$xs - $half}]]um [snap [expr {$high - 0.5}]]um [snap [expr {$xs + $half}]]um [snap [expr {$high + $half}]]um
-            label $net c metal5
+            port make
+        }
+    }
+
+    # nets without a spine are labelled on their track; inner nets are labelled too,
+    # so that every net can be probed by its schematic name
+    dict for {key extent} $span {
+        lassign [split $key ,] row net
+        if {[dict exists $spine_x $net]} {
+            continue
+        }
+        set x [lindex $extent 0]
+        set y $track_at($key)
+        box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+        label $net c metal4
+        if {[lsearch -exact $ports $net] >= 0} {
             port make
         }
     }
@@ -560,19 +712,47 @@ proc draw_wiring {} {
 
 # build
 drc off
-load core
-box 0 0 0 0
 
-set base 0.0
-foreach {number devices} {
+set rows {
     1 gm_resistors
     2 gm_devices
     3 quad_devices
     4 cap_devices
-    5 integrator_npn_devices
-    6 integrator_mos_devices
+    5 integrator_x_devices
+    6 integrator_other_devices
     7 integrator_rsil_devices
-} {
+}
+
+# a trial placement gives the stub positions that decide which channels merge their groups
+set merged [dict create]
+set target trial
+load trial
+dict for {number devices} $rows {
+    row $number 0.0 [$devices]
+}
+merge_channels
+puts "channels with one track group: [dict keys $merged]"
+set taps {}
+set right_edge 0.0
+set target core
+load core
+box 0 0 0 0
+
+# nets of each track group
+set group_nets [dict create]
+dict for {number devices} $rows {
+    foreach device [$devices] {
+        foreach net [device_nets $device] {
+            set group [group_of $net $number]
+            if {![dict exists $group_nets $group] || [lsearch -exact [dict get $group_nets $group] $net] < 0} {
+                dict lappend group_nets $group $net
+            }
+        }
+    }
+}
+
+set base 0.0
+dict for {number devices} $rows {
     set top [row $number $base [$devices]]
     set base [expr {[channel $number [expr {$top + $channel_margin}]] + $channel_margin}]
 }

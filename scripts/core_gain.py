@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+from pathlib import Path
+
+import numpy as np
+
+import waveforms
+from waveforms import MeasurementError
+
+# the held value is taken at the end of the settling allowance after quad A turns off
+SETTLE = 20e-12
+MINIMUM_PERIODS = 4
+
+
+def windows(plot, skip):
+    """Quad B and quad A turn-off times of each complete window, after `skip` settling periods."""
+    time = plot.time
+    b_off = waveforms.crossings(time, plot.vector("trkb"), -1)
+    a_off = waveforms.crossings(time, plot.vector("trka"), -1)
+    pairs = []
+    for index, b in enumerate(b_off):
+        later = a_off[a_off > b]
+        if not len(later):
+            break
+        a = later[0]
+        next_b = b_off[index + 1] if index + 1 < len(b_off) else np.inf
+        if a >= next_b:
+            raise MeasurementError(f"quad B off at {b * 1e12:.2f} ps has no quad A off before the next one")
+        if a + SETTLE > time[-1]:
+            break
+        pairs.append((b, a))
+    pairs = pairs[skip:]
+    if len(pairs) < MINIMUM_PERIODS:
+        raise MeasurementError(f"{len(pairs)} windows after skipping {skip}, {MINIMUM_PERIODS} needed")
+    return np.array(pairs)
+
+
+def core_figures(plot, skip):
+    pairs = windows(plot, skip)
+    time = plot.time
+    held = waveforms.value_at(time, plot.vector("out"), pairs[:, 1] + SETTLE)
+    inputs = np.array([waveforms.mean_over(time, plot.vector("vin"), b, a) for b, a in pairs])
+
+    high, low = inputs > 0, inputs < 0
+    if not np.any(high) or not np.any(low):
+        raise MeasurementError("both input polarities are needed for the gain")
+    swing = np.mean(inputs[high]) - np.mean(inputs[low])
+    gain = (np.mean(held[high]) - np.mean(held[low])) / swing
+    return {
+        "gain": gain,
+        "window_ps": float(np.mean(pairs[:, 1] - pairs[:, 0])) * 1e12,
+    }
+
+
+def main():
+    arguments = waveforms.parser("Held-value gain of the core with bench-driven window and reset.")
+    arguments.add_argument("--skip", type=int, default=0, help="settling periods to drop")
+    arguments.add_argument("--raw", default="core.raw")
+    options = arguments.parse_args()
+
+    plot = waveforms.read_raw(Path(options.dir) / options.raw)
+    waveforms.emit(options.view, core_figures(plot, options.skip))
+
+
+if __name__ == "__main__":
+    waveforms.run(main)
