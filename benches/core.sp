@@ -3,13 +3,12 @@ Holdwin core alone, held-value gain with the window and reset driven from the be
 * reset on at 169 ps, quad B on at 216 ps, quad A on at 230.1 ps, as the clock buffer and the
 * delays give them at typ with T_i = 20 ps
 
-* supply and bias references
+* supply, and the bias levels of the corner from 100 ohm
 vcc vcc 0 {vdd}
-iiref vcc iref 100u
-riref vcc iref 10meg
-iitune vcc itune 26.7u
-ritune vcc itune 10meg
-xbias iref itune vbn vtune vcmi vquad vcc 0 bias
+vvcmi vcmi_source 0 {vcmi_level}
+rvcmi vcmi_source vcmi 100
+vvbn vbn_source 0 {vbn_level}
+rvbn vbn_source vbn 100
 
 * quad drives, 300 mV a side under vcc from 50 ohm, 12 ps ramps
 .param trk_on = {vdd - 0.18} trk_off = {vdd - 0.48}
