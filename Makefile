@@ -47,12 +47,18 @@ build/netlist/core.spice: cells/core.spice build/netlist/gm.spice build/netlist/
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 		build/netlist/gm.spice build/netlist/switch.spice build/netlist/integrator.spice cells/core.spice > $@
 
+# magic exits with 0 after a script error, so the log and the written file are checked instead
 build/gds/core.gds: layout/core.tcl layout/pcells.py
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1; \
+		if test -s $(CURDIR)/$@ && grep -q "^core written" magic.log && ! grep -q "Error\|I/O error" magic.log; \
+		then :; else tail -20 magic.log; rm -f $(CURDIR)/$@; exit 1; fi
 
-layout: build/netlist/core.spice build/gds/core.gds
+doc/core_layout.png: build/gds/core.gds scripts/plot_layout.py
+	python3 scripts/plot_layout.py $< -o $@ --title "Holdwin core: gm, switch and integrator"
+
+layout: build/netlist/core.spice build/gds/core.gds doc/core_layout.png
 	signoff run signoff/core.toml
 
 model datasheet linearity-long:

@@ -15,16 +15,17 @@ def windows(plot, skip):
     """Quad B and quad A turn-off times of each complete window, after `skip` settling periods."""
     time = plot.time
     b_off = waveforms.crossings(time, plot.vector("trkb"), -1)
+    b_on = waveforms.crossings(time, plot.vector("trkb"), +1)
     a_off = waveforms.crossings(time, plot.vector("trka"), -1)
     pairs = []
-    for index, b in enumerate(b_off):
+    for b in b_off:
         later = a_off[a_off > b]
         if not len(later):
             break
         a = later[0]
-        next_b = b_off[index + 1] if index + 1 < len(b_off) else np.inf
-        if a >= next_b:
-            raise MeasurementError(f"quad B off at {b * 1e12:.2f} ps has no quad A off before the next one")
+        turned_on = b_on[b_on > b]
+        if len(turned_on) and a >= turned_on[0]:
+            raise MeasurementError(f"quad B off at {b * 1e12:.2f} ps has no quad A off before quad B turns on")
         if a + SETTLE > time[-1]:
             break
         pairs.append((b, a))

@@ -30,6 +30,27 @@ def polygons(layout, cell, layer):
         yield [(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.to_simple_polygon().each_point()]
 
 
+def drawn_layers(path, cell_name=None):
+    """Merged polygons in um of each drawn layer, and the cell's box."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise SystemExit(f"{path}: {error}")
+    cell = layout.cell(cell_name) if cell_name else layout.top_cell()
+    if cell is None:
+        raise SystemExit(f"no cell {cell_name} in {path}")
+    box = cell.dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise SystemExit(f"cell {cell.name} is empty")
+    layers = {}
+    for name, layer, colour in LAYERS:
+        shapes = list(polygons(layout, cell, layer))
+        if shapes:
+            layers[name] = shapes
+    return cell.name, box, layers
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw a GDS cell as a layer picture")
     parser.add_argument("gds")
@@ -40,29 +61,20 @@ def main(argv=None):
     parser.add_argument("--dpi", type=int, default=110)
     args = parser.parse_args(argv)
 
-    layout = db.Layout()
-    layout.read(args.gds)
-    cell = layout.cell(args.cell) if args.cell else layout.top_cell()
-    if cell is None:
-        sys.exit(f"no cell {args.cell} in {args.gds}")
-    box = cell.dbbox()
-    if box.empty() or box.width() <= 0:
-        sys.exit(f"cell {cell.name} is empty")
-
+    name, box, layers = drawn_layers(args.gds, args.cell)
+    colours = {layer_name: colour for layer_name, _, colour in LAYERS}
     figure, axes = plt.subplots(figsize=(args.inches, args.inches * box.height() / box.width() + 0.6))
     handles = []
-    for name, layer, colour in LAYERS:
-        shapes = list(polygons(layout, cell, layer))
-        if not shapes:
-            continue
+    for layer_name, shapes in layers.items():
+        colour = colours[layer_name]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
-        handles.append(plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.6, label=name))
+        handles.append(plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.6, label=layer_name))
 
     axes.set_xlim(box.left, box.right)
     axes.set_ylim(box.bottom, box.top)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(args.title or cell.name, fontsize=9)
+    axes.set_title(args.title or name, fontsize=9)
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(args.output, dpi=args.dpi)
