@@ -49,6 +49,7 @@ set integrator_rsil {
 }
 
 set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n outp outn vcmi vbn vcc gnd}
+
 # track order in the channels, from the bottom: the integration nodes and the quad emitters first,
 # so that their stubs stay short, and the supplies last
 set net_order {x_p x_n ia_p ia_n ib_p ib_n gate pg outp outn inp inn ea_p ea_n eb_p eb_n
@@ -69,8 +70,7 @@ set down_nets {
     7 *
 }
 
-# drawing rules in um
-# space between neighbours in a row; npn cells carry their own substrate ring margin
+# drawing rules in um; the npn cells carry their own substrate ring margin, so they sit closer
 set device_gap {npn_device 0.4 cap_device 0.6 mos_device 1.5 rsil_device 1.5}
 set tap_pitch 0.65
 set pad 0.38
@@ -126,10 +126,7 @@ proc npn_cell {size} {
         return $name
     }
     set pcell [dict get {npn13G2 npn13G2 npn13G2v npn13G2V} $model]
-    set params "Nx=$nx"
-    if {$model eq "npn13G2v"} {
-        append params ",le=${le}u"
-    }
+    set params "Nx=$nx,le=${le}u"
     set stem [file join $build $name]
     exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
         klayout -zz -rd device=$pcell -rd name=$name -rd params=$params -rd out=$stem \
@@ -171,7 +168,7 @@ proc generated_cell {kind arguments labels} {
     return $cell
 }
 
-# taps: each terminal is lifted to a metal3 pad, and a metal3 stub later runs up from it to its track
+# taps: each terminal is lifted to a metal3 pad, from which a metal3 stub later runs to its track
 set taps {}
 
 # a channel holds two groups of tracks: the lower one (2 n) serves the row under it,
