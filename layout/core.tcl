@@ -86,6 +86,13 @@ set supply_spine_width 3.0
 set spine_space 1.0
 set channel_margin 1.0
 
+# the ABBA orders need an even count on each side
+foreach count {gm_side cap_side follower_side} {
+    if {[set $count] % 2} {
+        error "$count must be even for the common-centroid order"
+    }
+}
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
 set output [file join $root build gds core.gds]
@@ -402,11 +409,10 @@ proc cap_device {name size top_net row x y} {
 }
 
 # a row places its devices left to right and returns the top of its pads
-set row_tops {}
 set right_edge 0.0
 
 proc row {number base devices} {
-    global device_gap row_tops right_edge
+    global device_gap right_edge
     set x 0.0
     set high $base
     set previous ""
@@ -422,7 +428,6 @@ proc row {number base devices} {
     }
     set x [expr {$x + 1.5}]
     set right_edge [expr {max($right_edge, $x)}]
-    lappend row_tops $number $high
     return $high
 }
 
@@ -515,7 +520,7 @@ proc integrator_x_devices {} {
             lappend clamps [list npn_device integrator_$name $size $terminals]
         }
     }
-    lappend devices [lindex $clamps 0]
+    lappend devices {*}[lrange $clamps 0 0]
     set count [dict create p 0 n 0]
     for {set unit 0} {$unit < 2 * $follower_side} {incr unit} {
         set side [expr {($unit % 4 == 0 || $unit % 4 == 3) ? "p" : "n"}]
@@ -551,11 +556,10 @@ proc integrator_rsil_devices {} {
     return $devices
 }
 
-# tracks: every net of a row gets one metal4 track in the channel above it,
-# and nets that leave the row or reach a port run on a metal5 spine at the right
+# tracks: a net gets one metal4 track in each track group it reaches, and a net with more
+# than one track runs on a metal5 spine that joins them
 proc net_rank {net} {
-    global net_order
-    global supplies
+    global net_order supplies
     set rank [lsearch -exact $net_order $net]
     if {[lsearch -exact $supplies $net] >= 0} {
         return [expr {[llength $net_order] + 1}]
