@@ -607,7 +607,7 @@ proc channel {number bottom} {
 }
 
 proc draw_wiring {} {
-    global taps track_at ports right_edge spine_width supply_spine_width spine_space left_nets quiet_nets quiet_space
+    global taps track_at ports right_edge spine_width supply_spine_width spine_space left_nets quiet_nets quiet_space supplies
     global stub_width supply_stub_width track_width supply_track_width cut
 
     # track groups each net reaches
@@ -620,7 +620,7 @@ proc draw_wiring {} {
     }
 
     # one spine for each net with more than one track: at the left edge for the nets kept short,
-    # at the nearer edge for those that stay in one channel, at the right edge for the rest
+    # at the right edge for the supplies, at the nearer edge for the rest
     set spine_x [dict create]
     set right [expr {$right_edge + $spine_space}]
     set left [expr {-2 * $spine_space}]
@@ -629,10 +629,9 @@ proc draw_wiring {} {
             continue
         }
         set width [width_of $net $spine_width $supply_spine_width]
-        set channels [lsort -unique [lmap group [dict get $channels_of $net] {expr {$group / 2}}]]
         set xs [lmap tap $taps {expr {[lindex $tap 0] eq $net ? [lindex $tap 2] : [continue]}}]
         set nearer_left [expr {[tcl::mathfunc::min {*}$xs] < $right_edge - [tcl::mathfunc::max {*}$xs]}]
-        if {[lsearch -exact $left_nets $net] >= 0 || ([llength $channels] == 1 && $nearer_left)} {
+        if {[lsearch -exact $left_nets $net] >= 0 || ($nearer_left && [lsearch -exact $supplies $net] < 0)} {
             set space [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : $spine_space}]
             set left [expr {$left - $space}]
             dict set spine_x $net [expr {$left - $width / 2.0}]
