@@ -167,8 +167,7 @@ proc generated_cell {kind arguments labels} {
     set label_at($cell,bbox) [box values]
     foreach label $labels {
         findlabel $label
-        lassign [box values] x1 y1 x2 y2
-        set label_at($cell,$label) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        set label_at($cell,$label) [lrange [box values] 0 1]
     }
     load $::target
     set generated($key) $cell
@@ -230,12 +229,13 @@ proc merge_channels {} {
             }
             foreach high $taps {
                 lassign $high net_high group_high x_high
-                if {$group_high != $group + 1 || $net_high eq $net_low} {
+                if {$group_high != $group + 1} {
                     continue
                 }
                 set reach [expr {([width_of $net_low $stub_width $supply_stub_width] \
                     + [width_of $net_high $stub_width $supply_stub_width]) / 2.0 + 0.3}]
-                if {abs($x_low - $x_high) < $reach && [lsearch $order $net_high] <= [lsearch $order $net_low]} {
+                if {$net_high ne $net_low && abs($x_low - $x_high) < $reach
+                        && [lsearch $order $net_high] <= [lsearch $order $net_low]} {
                     set clear 0
                 }
             }
@@ -303,22 +303,32 @@ proc mos_device {name kind size terminals row x y} {
     global label_at tap_pitch pad cut
     lassign $size width length fingers
     set finger_width [expr {double($width) / $fingers}]
+    if {$finger_width < 1.5} {
+        error "$name: fingers of $finger_width um leave no room between the drain strap and the gate pad"
+    }
+
+    # a single finger is labelled D and S, several D0, S1 and on
+    set drain [expr {$fingers > 1 ? "D0" : "D"}]
+    set source [expr {$fingers > 1 ? "S1" : "S"}]
     set cell [generated_cell sg13_lv_$kind \
-        [list w $finger_width l $length nf $fingers conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 100] {D0 S1 G B}]
+        [list w $finger_width l $length nf $fingers conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 100] \
+        [list $drain $source G B]]
     lassign $label_at($cell,bbox) left bottom right top
     set x [expr {$x - $left}]
     set y [expr {$y - $bottom}]
     place $cell $name $x $y
-    lassign $label_at($cell,D0) x0
-    lassign $label_at($cell,S1) x1
+    lassign $label_at($cell,$drain) x0
+    lassign $label_at($cell,$source) x1
     lassign $label_at($cell,G) - yg
     lassign $label_at($cell,B) - yb
     set pitch [expr {$x1 - $x0}]
     set center [expr {$x + $x0 + $fingers * $pitch / 2.0}]
 
-    # drains strapped on metal2 above the middle, sources below
-    set ring_left [expr {$x + $left + 0.1}]
-    set ring_right [expr {$x + $right - 0.1}]
+    # drains strapped on metal2 above the middle, sources below; on a narrow device the straps
+    # reach past the guard ring so that all four taps fit
+    set reach [expr {1.5 * $tap_pitch + $pad}]
+    set ring_left [expr {min($x + $left + 0.1, $center - $reach)}]
+    set ring_right [expr {max($x + $right - 0.1, $center + $reach)}]
     set yd [expr {$y + $finger_width / 4.0}]
     set ys [expr {$y - $finger_width / 4.0}]
     rect m2 $ring_left [expr {$yd - $pad / 2}] $ring_right [expr {$yd + $pad / 2}]
@@ -328,8 +338,13 @@ proc mos_device {name kind size terminals row x y} {
         square via1 $xs [expr {$i % 2 ? $ys : $yd}] $cut
     }
 
-    # the generator leaves the gate bar on metal2
+    # the generator leaves the gate bar on metal2 with a pad at each gate; it is covered whole,
+    # so that no notch is left, and reaches the gate tap
     set xg [expr {$center + $tap_pitch / 2.0}]
+    set bar_left [expr {$x + $x0 + 0.5 * $pitch - 0.26}]
+    set bar_right [expr {max($x + $x0 + ($fingers - 0.5) * $pitch + 0.26, $xg + $pad / 2)}]
+    rect m2 $bar_left [expr {$y + $yg - $pad / 2}] $bar_right [expr {$y + $yg + $pad / 2}]
+    rect m2 $bar_left [expr {$y - $yg - $pad / 2}] $bar_right [expr {$y - $yg + $pad / 2}]
     via23 $xg [expr {$y + $yg}]
     tap [dict get $terminals G] $row $xg [expr {$y + $yg}]
 
@@ -341,15 +356,19 @@ proc mos_device {name kind size terminals row x y} {
     via23 $xs $ys
     tap [dict get $terminals S] $row $xs $ys
 
-    # the guard ring is too narrow for a via, so its pad sits just outside it
+    # the guard ring is too narrow for a via, so its pad sits just under it, joined along the
+    # ring's lower side where the device is narrower than the taps
     set xb [expr {$center - 1.5 * $tap_pitch}]
-    set yb [expr {$y + $yb - 0.25}]
-    rect m1 [expr {$xb - 0.19}] [expr {$yb - 0.19}] [expr {$xb + 0.19}] [expr {$yb + 0.33}]
+    set ring [expr {$y + $yb}]
+    set yb [expr {$ring - 0.25}]
+    rect m1 [expr {$xb - 0.19}] [expr {$yb - 0.19}] [expr {$xb + 0.19}] $ring
+    rect m1 [expr {$xb - 0.19}] [expr {$ring - 0.16}] $center $ring
     via12 $xb $yb
     via23 $xb $yb
     tap [dict get $terminals B] $row $xb $yb
 
-    return [list [expr {$x + $left}] [expr {$x + $right}] [expr {$y + $bottom}] [expr {$y + $top}]]
+    return [list [expr {min($x + $left, $ring_left - 0.1)}] [expr {max($x + $right, $ring_right + 0.1)}] \
+        [expr {$y + $bottom}] [expr {$y + $top}]]
 }
 
 proc rsil_device {name size terminals row x y} {
@@ -657,6 +676,20 @@ proc draw_wiring {} {
             dict set span $key [list [expr {min($low, $xt)}] [expr {max($high, $xt)}]]
         } else {
             dict set span $key [list $xt $xt]
+        }
+    }
+
+    # stubs of one net that meet their track side by side are joined, so that no notch is left
+    foreach key [dict keys $span] {
+        lassign [split $key ,] group net
+        set half [expr {[width_of $net $stub_width $supply_stub_width] / 2.0}]
+        set xs [lsort -real -unique [lmap tap $taps {
+            expr {[lindex $tap 0] eq $net && [lindex $tap 1] == $group ? [lindex $tap 2] : [continue]}}]]
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left < 4 * $half + 0.3} {
+                set y $track_at($key)
+                rect m3 $left [expr {$y - $half}] $right [expr {$y + $half}]
+            }
         }
     }
 
