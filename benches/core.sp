@@ -1,7 +1,4 @@
 Holdwin core alone, held-value gain with the window and reset driven from the bench
-* one 250 ps period: reset released at 29.6 ps, quad B off at 68.7 ps, quad A off at 88.6 ps,
-* reset on at 169 ps, quad B on at 216 ps, quad A on at 230.1 ps, as the clock buffer and the
-* delays give them at typ with T_i = 20 ps
 
 * supply, and the bias levels of the corner from 100 ohm
 vcc vcc 0 {vdd}
@@ -10,7 +7,9 @@ rvcmi vcmi_source vcmi 100
 vvbn vbn_source 0 {vbn_level}
 rvbn vbn_source vbn 100
 
-* quad drives, 300 mV a side under vcc from 50 ohm, 12 ps ramps
+* quad drives, 300 mV a side under vcc from 50 ohm, 12 ps ramps; quad B turns off at 68.7 ps and
+* quad A at 88.6 ps of each 250 ps period, and they turn on at 216 and 230.1 ps, as the delays
+* drive them at typ with T_i = 20 ps
 .param trk_on = {vdd - 0.18} trk_off = {vdd - 0.48}
 vtrkap trkap 0 pwl(0 {trk_on} 82.6p {trk_on} 94.6p {trk_off} 224.1p {trk_off} 236.1p {trk_on} 250p {trk_on}) r=0
 vtrkan trkan 0 pwl(0 {trk_off} 82.6p {trk_off} 94.6p {trk_on} 224.1p {trk_on} 236.1p {trk_off} 250p {trk_off}) r=0
@@ -21,7 +20,8 @@ rtrkan trkan trka_n 50
 rtrkbp trkbp trkb_p 50
 rtrkbn trkbn trkb_n 50
 
-* reset drive at the follower levels of the clock buffer, 20 ps ramps; reset on while rst_n is high
+* reset drive at the follower levels of the clock buffer from 50 ohm, 20 ps ramps; the reset is on
+* while rst_n is high, from 169 ps to 29.6 ps of the next period
 .param rst_high = {vdd - 0.86} rst_low = {vdd - 1.27}
 vrstp rstp 0 pwl(0 {rst_low} 19.6p {rst_low} 39.6p {rst_high} 159p {rst_high} 179p {rst_low} 250p {rst_low}) r=0
 vrstn rstn 0 pwl(0 {rst_high} 19.6p {rst_high} 39.6p {rst_low} 159p {rst_low} 179p {rst_high} 250p {rst_high}) r=0
