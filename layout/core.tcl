@@ -137,7 +137,7 @@ proc npn_cell {size} {
     set stem [file join $build $name]
     exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
         klayout -zz -rd device=$pcell -rd name=$name -rd params=$params -rd out=$stem \
-        -r [file join $root layout pcells.py]
+        -r [file join $root layout pcells.py] 2>@ stderr
     source $stem.tcl
     gds readonly true
     gds read $stem.gds

@@ -1,5 +1,3 @@
-import sys
-
 import pya
 
 PIN_LAYERS = [(10, 0), (8, 0)]
@@ -46,7 +44,7 @@ def pin_shapes(layout, cell):
     return pins
 
 
-device = sys.modules["__main__"].__dict__.get("device") or globals().get("device")
+# device, name, params and out come from klayout's -rd options
 layout = pya.Layout()
 pcell = layout.create_cell(device, "SG13_dev", parameters(params))
 if pcell is None:
