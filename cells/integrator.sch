@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {integration capacitors, four 55 fF units a node for a common-centroid array} -100 -560 0 0 0.25 0.25 {}
-T {reset: node switches to vcc carry the quads' 4 mA with about 0.3 V, the across switch equalises the pair} 600 -560 0 0 0.25 0.25 {}
+T {integration capacitors, three 50 fF units a node for a common-centroid array; smaller units raise the held gain but let the quads saturate at slow_hot when they turn back on} -100 -560 0 0 0.25 0.25 {}
+T {reset: 112 um node switches to vcc carry the quads' 3.6 mA a node, wide enough that the nodes return to their reset level at slow_cold, where 80 um left them 0.3 V under vcc; the across switch equalises the pair} 600 -560 0 0 0.25 0.25 {}
 T {clamps hold x within a Vbe of vcc when the clock is missing and the quads are parked off} 1300 -560 0 0 0.25 0.25 {}
-T {npn13G2v followers see vcc - x + Vbe, up to 1.7 V; four separate 1 um devices a side average their Vbe mismatch, beta near 700 at 0.3 mA each} -100 -60 0 0 0.25 0.25 {}
-T {1.2 mA follower tails slew 100 fF at 12 mV/ps, twice the steepest window ramp; npn13G2v because the reset can lift the outputs to within a Vbe of vcc} -100 -30 0 0 0.2 0.2 {}
+T {npn13G2v followers see vcc - x + Vbe, up to 1.7 V; eight separate 1 um devices a side average their Vbe mismatch, 0.3 mA each} -100 -60 0 0 0.25 0.25 {}
+T {2.4 mA follower tails, twice the first cut, so the falling side keeps up at the window edge and the output settles within 20 ps of quad A off; npn13G2v because the reset can lift the outputs to within a Vbe of vcc} -100 -30 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=x_p}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=x_n}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=rst_p}
@@ -18,36 +18,30 @@ C {iopin.sym} -400 -450 0 0 {name=p6 lab=outn}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -480 0 0 {name=l1 lab=x_p}
 C {lab_pin.sym} -100 -420 0 0 {name=l2 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -20 -450 0 0 {name=CP2 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -450 0 0 {name=CP2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l3 lab=x_p}
 C {lab_pin.sym} -20 -420 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 60 -450 0 0 {name=CP3 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 -450 0 0 {name=CP3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -480 0 0 {name=l5 lab=x_p}
 C {lab_pin.sym} 60 -420 0 0 {name=l6 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 140 -450 0 0 {name=CP4 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 140 -480 0 0 {name=l7 lab=x_p}
-C {lab_pin.sym} 140 -420 0 0 {name=l8 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 220 -450 0 0 {name=CN1 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -450 0 0 {name=CN1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=l9 lab=x_n}
 C {lab_pin.sym} 220 -420 0 0 {name=l10 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=CN2 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=CN2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -480 0 0 {name=l11 lab=x_n}
 C {lab_pin.sym} 300 -420 0 0 {name=l12 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -480 0 0 {name=l13 lab=x_n}
 C {lab_pin.sym} 380 -420 0 0 {name=l14 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 460 -450 0 0 {name=CN4 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 -480 0 0 {name=l15 lab=x_n}
-C {lab_pin.sym} 460 -420 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -450 0 0 {name=MRP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=15.2p as=16.7p pd=86u ps=96.7u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -450 0 0 {name=MRP l=0.13u w=112u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X ad=20.9p as=22.4p pd=118.6u ps=129.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 660 -420 0 0 {name=l17 lab=x_p}
 C {lab_pin.sym} 620 -450 0 0 {name=l18 lab=gate}
 C {lab_pin.sym} 660 -480 0 0 {name=l19 lab=vcc}
 C {lab_pin.sym} 660 -450 0 0 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MRN l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=15.2p as=16.7p pd=86u ps=96.7u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MRN l=0.13u w=112u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X ad=20.9p as=22.4p pd=118.6u ps=129.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 820 -420 0 0 {name=l21 lab=x_n}
 C {lab_pin.sym} 780 -450 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 820 -480 0 0 {name=l23 lab=vcc}
@@ -82,7 +76,7 @@ C {lab_pin.sym} -80 220 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} -120 250 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} -80 280 0 0 {name=l47 lab=etp}
 C {lab_pin.sym} -80 250 0 0 {name=l48 lab=gnd}
-C {sg13g2_pr/rsil.sym} -80 360 0 0 {name=RTP w=1e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -80 360 0 0 {name=RTP w=2e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -80 330 0 0 {name=l49 lab=etp}
 C {lab_pin.sym} -80 390 0 0 {name=l50 lab=gnd}
 C {sg13g2_pr/npn13G2v.sym} 100 250 0 0 {name=QTN model=npn13G2v spiceprefix=X Nx=1 El=2.5}
@@ -90,7 +84,7 @@ C {lab_pin.sym} 120 220 0 0 {name=l51 lab=outn}
 C {lab_pin.sym} 80 250 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 120 280 0 0 {name=l53 lab=etn}
 C {lab_pin.sym} 120 250 0 0 {name=l54 lab=gnd}
-C {sg13g2_pr/rsil.sym} 120 360 0 0 {name=RTN w=1e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 120 360 0 0 {name=RTN w=2e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 330 0 0 {name=l55 lab=etn}
 C {lab_pin.sym} 120 390 0 0 {name=l56 lab=gnd}
 T {reset driver: an npn13G2v pair pulling the gates down to a clamp 1.0 to 1.1 V below vcc} 600 -60 0 0 0.25 0.25 {}
@@ -104,23 +98,23 @@ C {lab_pin.sym} 800 250 0 0 {name=d16 lab=gnd}
 C {sg13g2_pr/rsil.sym} 800 370 0 0 {name=RREF w=0.5e-6 l=93e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 340 0 0 {name=d17 lab=sref}
 C {lab_pin.sym} 800 400 0 0 {name=d18 lab=gnd}
-T {PMOS mirror 1 to 2, wide enough to keep QREF out of saturation at slow_cold} 940 -30 0 0 0.2 0.2 {}
+T {PMOS mirror 1 to 1, wide enough to keep QREF out of saturation at slow_cold} 940 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 100 0 0 {name=MM1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=8p as=8p pd=48u ps=48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 980 130 0 0 {name=d19 lab=pm}
 C {lab_pin.sym} 940 100 0 0 {name=d20 lab=pm}
 C {lab_pin.sym} 980 70 0 0 {name=d21 lab=vcc}
 C {lab_pin.sym} 980 100 0 0 {name=d22 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MM2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X ad=16p as=16p pd=96u ps=96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MM2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=8p as=8p pd=48u ps=48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1120 130 0 0 {name=d23 lab=pd}
 C {lab_pin.sym} 1080 100 0 0 {name=d24 lab=pm}
 C {lab_pin.sym} 1120 70 0 0 {name=d25 lab=vcc}
 C {lab_pin.sym} 1120 100 0 0 {name=d26 lab=vcc}
-T {drops about 0.85 V so MM2 stays under 1.3 V drain to source with a constant current} 1160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1120 250 0 0 {name=RDROP w=0.5e-6 l=100e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {drops about 0.9 V so MM2 stays under 1.25 V drain to source at fast_cold} 1160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1120 250 0 0 {name=RDROP w=0.5e-6 l=215e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 220 0 0 {name=d27 lab=pd}
 C {lab_pin.sym} 1120 280 0 0 {name=d28 lab=md}
-T {NMOS tail 1 to 20, about 12 mA: it keeps working with the 0.5 V left under the pair at slow_cold, where an npn tail saturates} 940 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 420 0 0 {name=MN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=2p as=2p pd=12u ps=12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {NMOS tail 1 to 40, about 12 mA: it keeps working with the 0.5 V left under the pair at slow_cold, where an npn tail saturates} 940 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 420 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.16p as=1.16p pd=8.58u ps=8.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 980 390 0 0 {name=d29 lab=md}
 C {lab_pin.sym} 940 420 0 0 {name=d30 lab=md}
 C {lab_pin.sym} 980 450 0 0 {name=d31 lab=gnd}
@@ -199,3 +193,43 @@ C {lab_pin.sym} 1920 570 0 0 {name=d63 lab=vcc}
 C {lab_pin.sym} 1880 600 0 0 {name=d64 lab=vcc}
 C {lab_pin.sym} 1920 630 0 0 {name=d65 lab=pg}
 C {lab_pin.sym} 1920 600 0 0 {name=d66 lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -700 900 0 0 {name=QFP5 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -680 870 0 0 {name=fP5c lab=vcc}
+C {lab_pin.sym} -720 900 0 0 {name=fP5b lab=x_p}
+C {lab_pin.sym} -680 930 0 0 {name=fP5e lab=outp}
+C {lab_pin.sym} -680 900 0 0 {name=fP5s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -550 900 0 0 {name=QFN5 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -530 870 0 0 {name=fN5c lab=vcc}
+C {lab_pin.sym} -570 900 0 0 {name=fN5b lab=x_n}
+C {lab_pin.sym} -530 930 0 0 {name=fN5e lab=outn}
+C {lab_pin.sym} -530 900 0 0 {name=fN5s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -400 900 0 0 {name=QFP6 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -380 870 0 0 {name=fP6c lab=vcc}
+C {lab_pin.sym} -420 900 0 0 {name=fP6b lab=x_p}
+C {lab_pin.sym} -380 930 0 0 {name=fP6e lab=outp}
+C {lab_pin.sym} -380 900 0 0 {name=fP6s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -250 900 0 0 {name=QFN6 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -230 870 0 0 {name=fN6c lab=vcc}
+C {lab_pin.sym} -270 900 0 0 {name=fN6b lab=x_n}
+C {lab_pin.sym} -230 930 0 0 {name=fN6e lab=outn}
+C {lab_pin.sym} -230 900 0 0 {name=fN6s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} -100 900 0 0 {name=QFP7 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} -80 870 0 0 {name=fP7c lab=vcc}
+C {lab_pin.sym} -120 900 0 0 {name=fP7b lab=x_p}
+C {lab_pin.sym} -80 930 0 0 {name=fP7e lab=outp}
+C {lab_pin.sym} -80 900 0 0 {name=fP7s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} 50 900 0 0 {name=QFN7 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} 70 870 0 0 {name=fN7c lab=vcc}
+C {lab_pin.sym} 30 900 0 0 {name=fN7b lab=x_n}
+C {lab_pin.sym} 70 930 0 0 {name=fN7e lab=outn}
+C {lab_pin.sym} 70 900 0 0 {name=fN7s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} 200 900 0 0 {name=QFP8 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} 220 870 0 0 {name=fP8c lab=vcc}
+C {lab_pin.sym} 180 900 0 0 {name=fP8b lab=x_p}
+C {lab_pin.sym} 220 930 0 0 {name=fP8e lab=outp}
+C {lab_pin.sym} 220 900 0 0 {name=fP8s lab=gnd}
+C {sg13g2_pr/npn13G2v.sym} 350 900 0 0 {name=QFN8 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} 370 870 0 0 {name=fN8c lab=vcc}
+C {lab_pin.sym} 330 900 0 0 {name=fN8b lab=x_n}
+C {lab_pin.sym} 370 930 0 0 {name=fN8e lab=outn}
+C {lab_pin.sym} 370 900 0 0 {name=fN8s lab=gnd}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {quad A steers straight, ia_p to x_p and ia_n to x_n, while trka is high} 80 -360 0 0 0.25 0.25 {}
 T {quad B steers crossed, so during the reset and the gap its current cancels quad A's} 80 140 0 0 0.25 0.25 {}
-T {one emitter each at 2 mA, near the peak of fT} 80 -330 0 0 0.2 0.2 {}
+T {each quad device is two separate instances of one emitter at 1 mA, so the quads' mismatch averages} 80 -330 0 0 0.2 0.2 {}
 T {off sides dump straight to vcc. The quad drive rail sits 0.4 V under vcc, so these see 0.4 V + Vbe} 80 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=ia_p}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=ia_n}
@@ -60,3 +60,43 @@ C {lab_pin.sym} 570 170 0 0 {name=l29 lab=vcc}
 C {lab_pin.sym} 530 200 0 0 {name=l30 lab=trkb_n}
 C {lab_pin.sym} 570 230 0 0 {name=l31 lab=ib_n}
 C {lab_pin.sym} 570 200 0 0 {name=l32 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 100 400 0 0 {name=QA5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 370 0 0 {name=l1d lab=x_p}
+C {lab_pin.sym} 80 400 0 0 {name=l2d lab=trka_p}
+C {lab_pin.sym} 120 430 0 0 {name=l3d lab=ia_p}
+C {lab_pin.sym} 120 400 0 0 {name=l4d lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 250 400 0 0 {name=QA6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 270 370 0 0 {name=l5d lab=vcc}
+C {lab_pin.sym} 230 400 0 0 {name=l6d lab=trka_n}
+C {lab_pin.sym} 270 430 0 0 {name=l7d lab=ia_p}
+C {lab_pin.sym} 270 400 0 0 {name=l8d lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=QA7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 370 0 0 {name=l9d lab=x_n}
+C {lab_pin.sym} 380 400 0 0 {name=l10d lab=trka_p}
+C {lab_pin.sym} 420 430 0 0 {name=l11d lab=ia_n}
+C {lab_pin.sym} 420 400 0 0 {name=l12d lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 550 400 0 0 {name=QA8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 570 370 0 0 {name=l13d lab=vcc}
+C {lab_pin.sym} 530 400 0 0 {name=l14d lab=trka_n}
+C {lab_pin.sym} 570 430 0 0 {name=l15d lab=ia_n}
+C {lab_pin.sym} 570 400 0 0 {name=l16d lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 100 800 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 770 0 0 {name=l17d lab=x_n}
+C {lab_pin.sym} 80 800 0 0 {name=l18d lab=trkb_p}
+C {lab_pin.sym} 120 830 0 0 {name=l19d lab=ib_p}
+C {lab_pin.sym} 120 800 0 0 {name=l20d lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 250 800 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 270 770 0 0 {name=l21d lab=vcc}
+C {lab_pin.sym} 230 800 0 0 {name=l22d lab=trkb_n}
+C {lab_pin.sym} 270 830 0 0 {name=l23d lab=ib_p}
+C {lab_pin.sym} 270 800 0 0 {name=l24d lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 770 0 0 {name=l25d lab=x_p}
+C {lab_pin.sym} 380 800 0 0 {name=l26d lab=trkb_p}
+C {lab_pin.sym} 420 830 0 0 {name=l27d lab=ib_n}
+C {lab_pin.sym} 420 800 0 0 {name=l28d lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 550 800 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 570 770 0 0 {name=l29d lab=vcc}
+C {lab_pin.sym} 530 800 0 0 {name=l30d lab=trkb_n}
+C {lab_pin.sym} 570 830 0 0 {name=l31d lab=ib_n}
+C {lab_pin.sym} 570 800 0 0 {name=l32d lab=gnd}

@@ -1,15 +1,15 @@
 # device sizes and counts, as in the gm, switch and integrator schematics
-set gm_side 4
+set gm_side 8
 set gm_npn {npn13G2 1 0.9}
 set termination {2 13.1}
 set degeneration {1 20.3}
 set gm_tail {1 18.9}
 
 set quad_npn {npn13G2 1 0.9}
-set quad_copies 1
+set quad_copies 2
 
-set cap_unit {6 6}
-set cap_side 4
+set cap_unit {5.8 5.8}
+set cap_side 3
 
 # integrator devices: name, kind, size and terminals
 # npn size is {model Nx le}, mos {W L ng}, rsil {w l}
@@ -25,24 +25,24 @@ set integrator_npn {
     QPC  {npn13G2 2 0.9}   {C vcc B vcc E pg}
 }
 set follower_npn {npn13G2v 1 1.0}
-set follower_side 4
+set follower_side 8
 
 set integrator_mos {
-    MRP pmos {80 0.13 16} {D x_p G gate S vcc B vcc}
+    MRP pmos {112 0.13 22} {D x_p G gate S vcc B vcc}
     MRA pmos {40 0.13 8}  {D x_n G gate S x_p B vcc}
-    MRN pmos {80 0.13 16} {D x_n G gate S vcc B vcc}
+    MRN pmos {112 0.13 22} {D x_n G gate S vcc B vcc}
     MU  pmos {80 0.13 16} {D gate G pg S vcc B vcc}
     MM1 pmos {40 0.5 4}   {D pm G pm S vcc B vcc}
-    MM2 pmos {80 0.5 8}   {D pd G pm S vcc B vcc}
-    MN1 nmos {8 0.13 2}   {D md G md S gnd B gnd}
+    MM2 pmos {40 0.5 4}   {D pd G pm S vcc B vcc}
+    MN1 nmos {4 0.13 1}   {D md G md S gnd B gnd}
     MNT nmos {160 0.13 40} {D tail G md S gnd B gnd}
 }
 
 set integrator_rsil {
-    RTP   {1 41.3}  {R1 etp R2 gnd}
-    RTN   {1 41.3}  {R1 etn R2 gnd}
+    RTP   {2 41.3}  {R1 etp R2 gnd}
+    RTN   {2 41.3}  {R1 etn R2 gnd}
     RREF  {0.5 93}  {R1 sref R2 gnd}
-    RDROP {0.5 100} {R1 pd R2 md}
+    RDROP {0.5 215} {R1 pd R2 md}
     RLOAD {1 35}    {R1 vcc R2 gate}
     RPG   {2 23}    {R1 vcc R2 pg}
     RCL   {4 8.5}   {R1 cl R2 gate}
@@ -86,11 +86,9 @@ set supply_spine_width 3.0
 set spine_space 1.0
 set channel_margin 1.0
 
-# the ABBA orders need an even count on each side
-foreach count {gm_side cap_side follower_side} {
-    if {[set $count] % 2} {
-        error "$count must be even for the common-centroid order"
-    }
+# the gm order interleaves both pairs in groups of two a side
+if {$gm_side % 2} {
+    error "gm_side must be even for the common-centroid order"
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -505,18 +503,60 @@ proc quad_devices {} {
     return $devices
 }
 
-# integration capacitors: x_p and x_n units in ABBA order, one grounded dummy at each end
+# a row of count units a side with both centroids at its middle: ABBA for an even count; for an odd
+# count a dummy (d) takes the middle and the p places are searched for the same first and, where
+# one exists, second moment about it as the n places
+proc centroid_order {count} {
+    if {$count % 2 == 0} {
+        set order {}
+        for {set unit 0} {$unit < 2 * $count} {incr unit} {
+            lappend order [expr {$unit % 4 == 0 || $unit % 4 == 3 ? "p" : "n"}]
+        }
+        return $order
+    }
+    set places [expr {2 * $count + 1}]
+    set middle $count
+    set others [lsearch -all -inline -not -exact [lsearch -all [lrepeat $places x] x] $middle]
+    foreach moments {2 1} {
+        foreach choice [choose $others $count] {
+            set rest [lmap place $others {expr {$place in $choice ? [continue] : $place}}]
+            set sums [lmap set [list $choice $rest] {
+                lmap power [lrange {1 2} 0 [expr {$moments - 1}]] {
+                    tcl::mathop::+ {*}[lmap place $set {expr {($place - $middle) ** $power}}]}}]
+            if {[lindex $sums 0] eq [lindex $sums 1]} {
+                return [lmap place [lsearch -all [lrepeat $places x] x] {
+                    expr {$place == $middle ? "d" : ($place in $choice ? "p" : "n")}}]
+            }
+        }
+    }
+    error "no common-centroid order for $count units a side"
+}
+
+proc choose {items count} {
+    if {$count == 0} {
+        return [list {}]
+    }
+    set result {}
+    for {set i 0} {$i <= [llength $items] - $count} {incr i} {
+        foreach rest [choose [lrange $items [expr {$i + 1}] end] [expr {$count - 1}]] {
+            lappend result [concat [lindex $items $i] $rest]
+        }
+    }
+    return $result
+}
+
+# integration capacitors in common centroid, with a grounded dummy at each end
 proc cap_devices {} {
     global cap_unit cap_side
     set devices [list [list cap_device integrator_CD1 $cap_unit gnd]]
-    set count [dict create p 0 n 0]
-    for {set unit 0} {$unit < 2 * $cap_side} {incr unit} {
-        set side [expr {($unit % 4 == 0 || $unit % 4 == 3) ? "p" : "n"}]
+    set count [dict create p 0 n 0 d 1]
+    foreach side [centroid_order $cap_side] {
         dict incr count $side
         set name [string toupper "C$side"][dict get $count $side]
-        lappend devices [list cap_device integrator_$name $cap_unit x_$side]
+        set net [expr {$side eq "d" ? "gnd" : "x_$side"}]
+        lappend devices [list cap_device integrator_$name $cap_unit $net]
     }
-    lappend devices [list cap_device integrator_CD2 $cap_unit gnd]
+    lappend devices [list cap_device integrator_CD[expr {[dict get $count d] + 1}] $cap_unit gnd]
     return $devices
 }
 
@@ -540,9 +580,11 @@ proc integrator_x_devices {} {
         }
     }
     lappend devices {*}[lrange $clamps 0 0]
+    if {$follower_side % 2} {
+        error "follower_side must be even, so that the followers need no dummy"
+    }
     set count [dict create p 0 n 0]
-    for {set unit 0} {$unit < 2 * $follower_side} {incr unit} {
-        set side [expr {($unit % 4 == 0 || $unit % 4 == 3) ? "p" : "n"}]
+    foreach side [centroid_order $follower_side] {
         dict incr count $side
         set name [string toupper "QF$side"][dict get $count $side]
         lappend devices [list npn_device integrator_$name $follower_npn [list C vcc B x_$side E out$side]]
