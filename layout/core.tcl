@@ -68,10 +68,12 @@ set down_nets {
     3 {ia_p ia_n ib_p ib_n}
     5 {x_p x_n}
     7 *
+    8 *
 }
 
 # drawing rules in um; the npn cells carry their own substrate ring margin, so they sit closer
 set device_gap {npn_device 0.4 cap_device 0.6 mos_device 1.5 rsil_device 1.5}
+set rsil_across 100
 set tap_pitch 0.65
 set pad 0.38
 set cut 0.2
@@ -116,9 +118,9 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {orientation {}}} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
     identify $name
 }
 
@@ -370,15 +372,30 @@ proc mos_device {name kind size terminals row x y} {
 }
 
 proc rsil_device {name size terminals row x y} {
-    global label_at tap_pitch pad
+    global label_at tap_pitch pad rsil_across
     lassign $size width length
     set cell [generated_cell rsil [list w $width l $length bar 0 guard 0] {R1 R2}]
     lassign $label_at($cell,bbox) left bottom right top
+    lassign $label_at($cell,R1) - y1
+    lassign $label_at($cell,R2) - y2
+
+    # a long resistor is turned a quarter clockwise to lie along the row, its heads at both ends
+    if {$length > $rsil_across} {
+        set x [expr {$x - $bottom}]
+        set y [expr {$y + $right}]
+        place $cell $name $x $y 90
+        foreach head {R1 R2} along [list $y1 $y2] {
+            set xh [expr {$x + $along}]
+            square m2 $xh $y $pad
+            via23 $xh $y
+            tap [dict get $terminals $head] $row $xh $y
+        }
+        return [list [expr {$x + $bottom}] [expr {$x + $top}] [expr {$y - $right}] [expr {$y + $pad}]]
+    }
+
     set x [expr {$x - $left}]
     set y [expr {$y - $bottom}]
     place $cell $name $x $y
-    lassign $label_at($cell,R1) - y1
-    lassign $label_at($cell,R2) - y2
 
     # the heads carry the generator's via1, with a metal2 pad too small alone
     square m2 $x [expr {$y + $y1}] $pad
@@ -608,11 +625,25 @@ proc integrator_other_devices {} {
     return $devices
 }
 
+# resistors longer than rsil_across lie along a row of their own on top
 proc integrator_rsil_devices {} {
-    global integrator_rsil
+    global integrator_rsil rsil_across
     set devices {}
     foreach {name size terminals} $integrator_rsil {
-        lappend devices [list rsil_device integrator_$name $size $terminals]
+        if {[lindex $size 1] <= $rsil_across} {
+            lappend devices [list rsil_device integrator_$name $size $terminals]
+        }
+    }
+    return $devices
+}
+
+proc integrator_long_rsil_devices {} {
+    global integrator_rsil rsil_across
+    set devices {}
+    foreach {name size terminals} $integrator_rsil {
+        if {[lindex $size 1] > $rsil_across} {
+            lappend devices [list rsil_device integrator_$name $size $terminals]
+        }
     }
     return $devices
 }
@@ -798,6 +829,7 @@ set rows {
     5 integrator_x_devices
     6 integrator_other_devices
     7 integrator_rsil_devices
+    8 integrator_long_rsil_devices
 }
 
 # a trial placement gives the stub positions that decide which channels merge their groups
