@@ -7,31 +7,31 @@ rvcmi vcmi_source vcmi 100
 vvbn vbn_source 0 {vbn_level}
 rvbn vbn_source vbn 100
 
-* quad drives, 300 mV a side under vcc from 50 ohm, 12 ps ramps; quad B turns off at 68.7 ps and
-* quad A at 88.6 ps of each 250 ps period, and they turn on at 216 and 230.1 ps, as the delays
-* drive them at typ with T_i = 20 ps
-.param trk_on = {vdd - 0.18} trk_off = {vdd - 0.48}
-vtrkap trkap 0 pwl(0 {trk_on} 82.6p {trk_on} 94.6p {trk_off} 224.1p {trk_off} 236.1p {trk_on} 250p {trk_on}) r=0
-vtrkan trkan 0 pwl(0 {trk_off} 82.6p {trk_off} 94.6p {trk_on} 224.1p {trk_on} 236.1p {trk_off} 250p {trk_off}) r=0
-vtrkbp trkbp 0 pwl(0 {trk_on} 62.7p {trk_on} 74.7p {trk_off} 210p {trk_off} 222p {trk_on} 250p {trk_on}) r=0
-vtrkbn trkbn 0 pwl(0 {trk_off} 62.7p {trk_off} 74.7p {trk_on} 210p {trk_on} 222p {trk_off} 250p {trk_off}) r=0
+* quad drives from 50 ohm, 306 mV a side under vcc, 13 ps (20 to 80 %) edges; quad B turns off at
+* 68.1 ps and quad A at 88.1 ps of each 250 ps period, and they turn back on at 223 and 237.3 ps,
+* as the delays drive them in the channel at typ with T_i = 20 ps
+.param trk_on = {vdd - 0.246} trk_off = {vdd - 0.552}
+vtrkap trkap 0 pwl(0p {trk_on} 77.27p {trk_on} 98.93p {trk_off} 226.47p {trk_off} 248.13p {trk_on} 250p {trk_on}) r=0
+vtrkan trkan 0 pwl(0p {trk_off} 77.27p {trk_off} 98.93p {trk_on} 226.47p {trk_on} 248.13p {trk_off} 250p {trk_off}) r=0
+vtrkbp trkbp 0 pwl(0p {trk_on} 57.27p {trk_on} 78.93p {trk_off} 212.17p {trk_off} 233.83p {trk_on} 250p {trk_on}) r=0
+vtrkbn trkbn 0 pwl(0p {trk_off} 57.27p {trk_off} 78.93p {trk_on} 212.17p {trk_on} 233.83p {trk_off} 250p {trk_off}) r=0
 rtrkap trkap trka_p 50
 rtrkan trkan trka_n 50
 rtrkbp trkbp trkb_p 50
 rtrkbn trkbn trkb_n 50
 
-* reset drive at the follower levels of the clock buffer from 50 ohm, 20 ps ramps; the reset is on
-* while rst_n is high, from 169 ps to 29.6 ps of the next period
-.param rst_high = {vdd - 0.86} rst_low = {vdd - 1.27}
-vrstp rstp 0 pwl(0 {rst_low} 19.6p {rst_low} 39.6p {rst_high} 159p {rst_high} 179p {rst_low} 250p {rst_low}) r=0
-vrstn rstn 0 pwl(0 {rst_high} 19.6p {rst_high} 39.6p {rst_low} 159p {rst_low} 179p {rst_high} 250p {rst_high}) r=0
+* reset drive at the clock buffer's follower levels from 50 ohm, 38 ps (20 to 80 %) edges; the
+* reset is on while rst_n is above rst_p, from 185.2 ps to 24.2 ps of the next period
+.param rstp_high = {vdd - 0.847} rstp_low = {vdd - 1.177} rstn_high = {vdd - 1.005} rstn_low = {vdd - 1.36}
+vrstp rstp 0 pwl(0p {rstp_low} 8.3p {rstp_low} 71.64p {rstp_high} 137.76p {rstp_high} 201.1p {rstp_low} 250p {rstp_low}) r=0
+vrstn rstn 0 pwl(0p {rstn_high} 8.3p {rstn_high} 71.64p {rstn_low} 137.76p {rstn_low} 201.1p {rstn_high} 250p {rstn_high}) r=0
 rrstp rstp rst_p 50
 rrstn rstn rst_n 50
 
 * input alternating +-150 mV differential from period to period, from 50 ohm per side, ac-coupled
 * the edges fall inside the reset, and the sources start at their mean
-vsigp sigp 0 pwl(0 0 10p 0.15 190p 0.15 210p -0.15 440p -0.15 460p 0.15 510p 0.15) r=10p
-vsign sign 0 pwl(0 0 10p -0.15 190p -0.15 210p 0.15 440p 0.15 460p -0.15 510p -0.15) r=10p
+vsigp sigp 0 pwl(0 0 10p 0.15 195p 0.15 215p -0.15 445p -0.15 465p 0.15 510p 0.15) r=10p
+vsign sign 0 pwl(0 0 10p -0.15 195p -0.15 215p 0.15 445p 0.15 465p -0.15 510p -0.15) r=10p
 rinp sigp sigp1 50
 rinn sign sign1 50
 cinp sigp1 inp 1n

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 from pathlib import Path
 
 import numpy as np
@@ -52,14 +53,30 @@ def core_figures(plot, skip):
     }
 
 
+def netlist_view(path):
+    """Whether the run simulated the extracted core or its schematic, from the cells it was given."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: netlist of the run not found")
+    text = path.read_text(errors="replace")
+    extracted = re.search(r"^\* core, extracted", text, re.MULTILINE)
+    schematic = re.search(r"^\.subckt gm ", text, re.MULTILINE | re.IGNORECASE)
+    if bool(extracted) == bool(schematic):
+        raise MeasurementError(f"{path}: cannot tell whether the core is extracted or a schematic")
+    return "extracted" if extracted else "schematic"
+
+
 def main():
     arguments = waveforms.parser("Held-value gain of the core with bench-driven window and reset.")
     arguments.add_argument("--skip", type=int, default=0, help="settling periods to drop")
     arguments.add_argument("--raw", default="core.raw")
+    arguments.add_argument("--netlist", default="cells.spice", help="cells of the run, which tell the view")
+    arguments.set_defaults(view=None)
     options = arguments.parse_args()
 
+    view = options.view or netlist_view(Path(options.dir) / options.netlist)
     plot = waveforms.read_raw(Path(options.dir) / options.raw)
-    waveforms.emit(options.view, core_figures(plot, options.skip))
+    waveforms.emit(view, core_figures(plot, options.skip))
 
 
 if __name__ == "__main__":

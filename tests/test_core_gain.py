@@ -101,3 +101,27 @@ def test_garbled_raw_file_fails(tmp_path):
     path.write_text("Title: core\nNo. Variables: two\n")
     with pytest.raises(MeasurementError):
         waveforms.read_raw(path)
+
+
+def test_view_of_extracted_run(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench core\n* core, extracted by Magic\n.subckt core inp inn\n.ends\n")
+    assert core_gain.netlist_view(path) == "extracted"
+
+
+def test_view_of_schematic_run(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench core\n* core\n.subckt gm inp inn\n.ends\n.subckt core inp inn\n.ends\n")
+    assert core_gain.netlist_view(path) == "schematic"
+
+
+def test_view_needs_the_netlist(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        core_gain.netlist_view(tmp_path / "cells.spice")
+
+
+def test_view_of_unknown_netlist_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* something else\n.subckt other a b\n.ends\n")
+    with pytest.raises(MeasurementError, match="cannot tell"):
+        core_gain.netlist_view(path)
