@@ -20,11 +20,21 @@ rtrkan trkan trka_n 50
 rtrkbp trkbp trkb_p 50
 rtrkbn trkbn trkb_n 50
 
-* reset drive at the clock buffer's follower levels from 50 ohm, 38 ps (20 to 80 %) edges; the
-* reset is on while rst_n is above rst_p, from 185.2 ps to 24.2 ps of the next period
-.param rstp_high = {vdd - 0.847} rstp_low = {vdd - 1.177} rstn_high = {vdd - 1.005} rstn_low = {vdd - 1.36}
-vrstp rstp 0 pwl(0p {rstp_low} 8.3p {rstp_low} 71.64p {rstp_high} 137.76p {rstp_high} 201.1p {rstp_low} 250p {rstp_low}) r=0
-vrstn rstn 0 pwl(0p {rstn_high} 8.3p {rstn_high} 71.64p {rstn_low} 137.76p {rstn_low} 201.1p {rstn_high} 250p {rstn_high}) r=0
+* reset drive at the clock buffer's follower levels from 50 ohm; the reset is on while rst_n is
+* above rst_p, from 185.2 ps to 24.2 ps of the next period at typ, and the corner parameters give
+* the levels (below vcc), the 20 to 80 % edges and the shift of each edge against the quad drives
+* as the clock buffer gives them in the channel
+.param rstp_high = {vdd - rstp_high_drop} rstp_low = {vdd - rstp_low_drop}
+.param rstn_high = {vdd - rstn_high_drop} rstn_low = {vdd - rstn_low_drop}
+.param rst_swing = {rstp_high - rstp_low + rstn_high - rstn_low}
+.param release_ramp = {rst_rise_ps * 1p / 0.6} on_ramp = {rst_fall_ps * 1p / 0.6}
+.param release_start = {44.2p - (rstn_high - rstp_low) / rst_swing * release_ramp}
+.param release_end = {release_start + release_ramp}
+.param on_start = {205.2p + (rst_on_shift - rst_release_shift) * 1p - (rstp_high - rstn_low) / rst_swing * on_ramp}
+.param on_end = {on_start + on_ramp}
+.param rst_delay = {230p + rst_release_shift * 1p}
+vrstp rstp 0 pwl(0p {rstp_low} {release_start} {rstp_low} {release_end} {rstp_high} {on_start} {rstp_high} {on_end} {rstp_low} 250p {rstp_low}) r=0 td={rst_delay}
+vrstn rstn 0 pwl(0p {rstn_high} {release_start} {rstn_high} {release_end} {rstn_low} {on_start} {rstn_low} {on_end} {rstn_high} 250p {rstn_high}) r=0 td={rst_delay}
 rrstp rstp rst_p 50
 rrstn rstn rst_n 50
 
