@@ -15,7 +15,7 @@ SELECTED := $(foreach c,$(CORNERS),$(if $(and $(if $(CORNER),$(findstring $(CORN
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/core.spice
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -23,21 +23,21 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit $*"; rm -f $@; exit 1; }
 
 TYP_BANDWIDTH := build/typ/spec/bandwidth/typ
-TYP_VIEW := schematic
+TYP_VIEW := the extracted core with the other blocks as schematics
 TYP_RUN := the bandwidth bench of make typ at typ, $(TYP_VIEW)
 
-typ: netlist
+typ: netlist build/gds/core.gds
 	signoff sim $(CONFIG) channel bandwidth --corner typ --out build/typ
 	python3 scripts/plot_window_response.py $(TYP_BANDWIDTH)/bandwidth.csv \
 		--ti-ps "$$(awk '$$1 == "ti_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
 		--t-edge-ps "$$(awk '$$1 == "t_edge_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
 		--run "$(TYP_RUN)" -o doc/window_response.png
 
-corners: netlist
+corners: netlist build/gds/core.gds
 	@test -n "$(SELECTED)" || { echo "no corner matches CORNER=$(CORNER) TEMP=$(TEMP)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(SELECTED))) --samples 0 --out build/corners
 
-mc: netlist
+mc: netlist build/gds/core.gds
 	signoff sim $(CONFIG) offset --corner typ --samples 30 --out build/mc
 
 test:

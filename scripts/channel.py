@@ -53,6 +53,7 @@ def main():
     arguments.add_argument("--deck", default="run.sp")
     arguments.add_argument("--cells", default="cells.spice")
     arguments.add_argument("--vbc-cell", default="switch")
+    arguments.add_argument("--quad-bases", help="comma-separated base nets of the quads, for a flat netlist")
     arguments.add_argument("--also", action="append", default=[],
                            help="more raw files (an operating point too) whose device voltages count")
     options = arguments.parse_args()
@@ -61,12 +62,13 @@ def main():
     plot = waveforms.read_raw(folder / options.raw)
     figures = channel_figures(plot, options.freq, options.count, options.skip)
     devices = stress.read_devices(folder / options.deck, folder / options.cells)
-    stress_values, locations = stress.stress_figures(plot, devices, options.vbc_cell)
+    bases = stress.parse_bases(options.quad_bases)
+    stress_values, locations = stress.stress_figures(plot, devices, options.vbc_cell, bases)
 
     # largest device voltages over every run of the bench
     for name in options.also:
         other = waveforms.read_raw(folder / name, single_point=True)
-        values, places = stress.stress_figures(other, devices, options.vbc_cell)
+        values, places = stress.stress_figures(other, devices, options.vbc_cell, bases)
         for figure, value in values.items():
             if value > stress_values[figure]:
                 stress_values[figure] = value
@@ -76,7 +78,7 @@ def main():
     # the first period after the parked start saturates the quads briefly, so the forward bias
     # of steady operation is also given, from the first period that the fit uses
     start = waveforms.find_periods(plot, options.skip)[0].release
-    steady, places = stress.stress_figures(stress.after(plot, start), devices, options.vbc_cell)
+    steady, places = stress.stress_figures(stress.after(plot, start), devices, options.vbc_cell, bases)
     figures["quad_vbc_steady_v"] = steady["quad_vbc_max_v"]
     locations["quad_vbc_steady_v"] = places["quad_vbc_max_v"]
     waveforms.emit(options.view, figures, locations=locations)

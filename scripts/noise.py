@@ -13,7 +13,7 @@ from waveforms import MeasurementError
 BOLTZMANN = 1.380649e-23
 MINIMUM_PERIODS = 4
 SCALARS = ("c_node_ff", "window_trka_v", "window_trkb_v", "gap_trkb_v",
-           "hold_trka_v", "hold_trkb_v", "hold_gate_v")
+           "hold_trka_v", "hold_trkb_v", "hold_gate_v", "window_gate_v")
 # quad drive that counts as fully switched, and reset gate distance from vcc that counts as off
 SWITCHED_V = 0.1
 GATE_OFF_V = 0.2
@@ -85,8 +85,10 @@ def check_states(scalars):
         if sign * scalars[name] < SWITCHED_V:
             raise MeasurementError(f"{text} needs {name} {'above' if sign > 0 else 'below'} "
                                    f"{sign * SWITCHED_V:+.2f} V, got {scalars[name]:.3f} V")
-    if not 0 <= scalars["hold_gate_v"] < GATE_OFF_V:
-        raise MeasurementError(f"reset not off in the hold state: gate {scalars['hold_gate_v']:.3f} V under vcc")
+    for state in ("hold", "window"):
+        gate = scalars[f"{state}_gate_v"]
+        if not 0 <= gate < GATE_OFF_V:
+            raise MeasurementError(f"reset not off in the {state} state: gate {gate:.3f} V under vcc")
 
 
 def temperature_c(log, environment):

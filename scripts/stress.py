@@ -197,21 +197,41 @@ def after(plot, start):
     return Plot(plot.path, plot.name, plot.scale, {name: values[keep] for name, values in plot.vectors.items()})
 
 
-def stress_figures(plot, devices, vbc_cell):
+def quad_devices(devices, vbc_cell, quad_bases):
+    """npn13G2 inside the named cell, or, in a flat extracted netlist, those whose base is one of the nets named."""
+    npn = [d for d in devices if d.model == "npn13g2"]
+    if quad_bases:
+        names = {name.lower() for name in quad_bases}
+        return [d for d in npn if d.terminals["b"] and d.terminals["b"].split(".")[-1] in names]
+    return [d for d in npn if vbc_cell.lower() in d.cells]
+
+
+def stress_figures(plot, devices, vbc_cell, quad_bases=None):
     """Figures and the devices where they occur."""
     by_model = {model: [d for d in devices if d.model == model] for model in PINS}
     mos = by_model["sg13_lv_nmos"] + by_model["sg13_lv_pmos"]
-    quads = [d for d in by_model["npn13g2"] if vbc_cell.lower() in d.cells]
+    quads = quad_devices(devices, vbc_cell, quad_bases)
 
     results = {
         "vce_max_v": worst(by_model["npn13g2"], plot, collector_emitter, "npn13G2"),
         "vce_max_hv_v": worst(by_model["npn13g2v"], plot, collector_emitter, "npn13G2v"),
         "mos_vmax_v": worst(mos, plot, any_pair, "sg13_lv MOS device"),
-        "quad_vbc_max_v": worst(quads, plot, base_collector, f"npn13G2 inside '{vbc_cell}'"),
+        "quad_vbc_max_v": worst(quads, plot, base_collector,
+                                f"npn13G2 with its base on {', '.join(quad_bases)}" if quad_bases
+                                else f"npn13G2 inside '{vbc_cell}'"),
     }
     figures = {name: value for name, (value, _) in results.items()}
     locations = {name: where for name, (_, where) in results.items()}
     return figures, locations
+
+
+def parse_bases(text):
+    if text is None:
+        return None
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise MeasurementError(f"quad base nets '{text}' hold an empty name")
+    return names
 
 
 def main():
@@ -220,12 +240,13 @@ def main():
     arguments.add_argument("--deck", default="run.sp")
     arguments.add_argument("--cells", default="cells.spice")
     arguments.add_argument("--vbc-cell", default="switch")
+    arguments.add_argument("--quad-bases", help="comma-separated base nets of the quads, for a flat netlist")
     options = arguments.parse_args()
 
     folder = Path(options.dir)
     plot = waveforms.read_raw(folder / options.raw)
     devices = read_devices(folder / options.deck, folder / options.cells)
-    figures, locations = stress_figures(plot, devices, options.vbc_cell)
+    figures, locations = stress_figures(plot, devices, options.vbc_cell, parse_bases(options.quad_bases))
     waveforms.emit(options.view, figures, locations=locations)
 
 

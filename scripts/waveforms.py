@@ -11,6 +11,7 @@ import numpy as np
 VIEWS = {
     "schematic": "the schematic",
     "extracted": "the extracted layout",
+    "extracted_core": "the extracted core, with the other blocks as schematics",
     "model": "the model",
 }
 

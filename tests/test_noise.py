@@ -22,7 +22,7 @@ SCRIPT = Path(__file__).parents[1] / "scripts" / "noise.py"
 # the synthetic periods have T_i = 20 ps, a 5 ps gap and the held sample 75 ps after the release
 TIMING = {"gain": 0.7, "gain_x": 0.8, "ti_ps": 20.0, "gap_ps": 5.0, "sample_ps": 75.0}
 STATES = {"c_node_ff": 280.0, "window_trka_v": 0.3, "window_trkb_v": -0.3, "gap_trkb_v": 0.3,
-          "hold_trka_v": -0.3, "hold_trkb_v": -0.3, "hold_gate_v": 0.01}
+          "hold_trka_v": -0.3, "hold_trkb_v": -0.3, "hold_gate_v": 0.01, "window_gate_v": 0.02}
 
 
 def flat(density, top=2e12, points=20001, bottom=0.0):
@@ -117,7 +117,8 @@ def test_hold_cut_outside_the_sweep_fails():
 
 @pytest.mark.parametrize("name, value", [
     ("window_trka_v", -0.3), ("window_trkb_v", 0.3), ("gap_trkb_v", -0.3),
-    ("hold_trka_v", 0.3), ("hold_trkb_v", 0.05), ("hold_gate_v", 0.5), ("hold_gate_v", -0.05)])
+    ("hold_trka_v", 0.3), ("hold_trkb_v", 0.05), ("hold_gate_v", 0.5), ("hold_gate_v", -0.05),
+    ("window_gate_v", 0.5)])
 def test_wrong_state_fails(name, value):
     noise.check_states(STATES)
     with pytest.raises(MeasurementError):

@@ -175,3 +175,27 @@ def test_steady_part_needs_points(tmp_path):
     plot = Plot(tmp_path / "x.raw", "", "time", {"time": np.linspace(0, 1e-9, 11), "vcc": np.ones(11)})
     with pytest.raises(MeasurementError, match="fewer than two points"):
         stress.after(plot, 0.95e-9)
+
+
+@pytest.mark.parametrize("bases, value, where", [("bb", 0.4, "xtop.xb"), ("ba,bb", 0.5, "xtop.xa")])
+def test_quads_by_base_net(tmp_path, bases, value, where):
+    values = {"ba": 0.5, "ca": 0.0, "bb": 0.4, "cb": 0.0, "bh": 0.9, "ch": 0.0}
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    time = np.linspace(0, 1e-9, 11)
+    vectors = {"time": time, "vcc": np.full_like(time, 2.5)}
+    for node in ("ca", "ba", "ea", "cb", "bb", "eb", "ch", "bh", "eh", "dm", "gm", "sm", "dp", "gp"):
+        vectors["xtop." + node] = np.full_like(time, values.get(node, 0.0))
+    plot = Plot(tmp_path / "x.raw", "Transient Analysis", "time", vectors)
+    devices = stress.read_devices(tmp_path / "run.sp", tmp_path / "cells.spice")
+    # the npn13G2v with its base at 0.9 V is never a quad
+    figures, locations = stress.stress_figures(plot, devices, "nocell", stress.parse_bases(bases))
+    assert figures["quad_vbc_max_v"] == pytest.approx(value)
+    assert locations["quad_vbc_max_v"] == where
+    with pytest.raises(MeasurementError, match="base on trk"):
+        stress.stress_figures(plot, devices, "top", ["trk"])
+
+
+def test_garbled_base_list_fails():
+    with pytest.raises(MeasurementError, match="empty name"):
+        stress.parse_bases("trka_p,,trkb_n")

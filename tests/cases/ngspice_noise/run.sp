@@ -28,5 +28,6 @@ echo gap_trkb_v = 0.3
 echo hold_trka_v = -0.3
 echo hold_trkb_v = -0.3
 echo hold_gate_v = 0.01
+echo window_gate_v = 0.02
 .endc
 .end
