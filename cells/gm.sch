@@ -187,19 +187,19 @@ C {lab_pin.sym} 1620 200 0 0 {name=lqb16s lab=gnd}
 C {sg13g2_pr/rsil.sym} 1800 -200 0 0 {name=RDA w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -230 0 0 {name=l37 lab=ea_p}
 C {lab_pin.sym} 1800 -170 0 0 {name=l38 lab=ea_n}
-C {sg13g2_pr/rsil.sym} 1900 -200 0 0 {name=RTAP w=1e-6 l=18.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1900 -200 0 0 {name=RTAP w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -230 0 0 {name=l39 lab=ea_p}
 C {lab_pin.sym} 1900 -170 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/rsil.sym} 2000 -200 0 0 {name=RTAN w=1e-6 l=18.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2000 -200 0 0 {name=RTAN w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -230 0 0 {name=l41 lab=ea_n}
 C {lab_pin.sym} 2000 -170 0 0 {name=l42 lab=gnd}
 C {sg13g2_pr/rsil.sym} 1800 200 0 0 {name=RDB w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 0 {name=l75 lab=eb_p}
 C {lab_pin.sym} 1800 230 0 0 {name=l76 lab=eb_n}
-C {sg13g2_pr/rsil.sym} 1900 200 0 0 {name=RTBP w=1e-6 l=18.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1900 200 0 0 {name=RTBP w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 170 0 0 {name=l77 lab=eb_p}
 C {lab_pin.sym} 1900 230 0 0 {name=l78 lab=gnd}
-C {sg13g2_pr/rsil.sym} 2000 200 0 0 {name=RTBN w=1e-6 l=18.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2000 200 0 0 {name=RTBN w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 170 0 0 {name=l79 lab=eb_n}
 C {lab_pin.sym} 2000 230 0 0 {name=l80 lab=gnd}
 T {estimated wire loads} 1000 380 0 0 0.25 0.25 {}
