@@ -60,6 +60,7 @@ C {lab_pin.sym} 570 170 0 0 {name=l29 lab=vcc}
 C {lab_pin.sym} 530 200 0 0 {name=l30 lab=trkb_n}
 C {lab_pin.sym} 570 230 0 0 {name=l31 lab=ib_n}
 C {lab_pin.sym} 570 200 0 0 {name=l32 lab=gnd}
+T {estimated wire loads} 800 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 100 400 0 0 {name=QA5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 370 0 0 {name=l1d lab=x_p}
 C {lab_pin.sym} 80 400 0 0 {name=l2d lab=trka_p}
