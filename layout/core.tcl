@@ -609,20 +609,25 @@ proc integrator_x_devices {} {
     return [concat $devices [lrange $clamps 1 end]]
 }
 
+# the devices on the reset gate come first, next to the gate's spine, because every fF on the
+# gate slows the reset
 proc integrator_other_devices {} {
     global integrator_npn integrator_mos
-    set devices {}
+    set first {}
+    set rest {}
     foreach {name size terminals} $integrator_npn {
         if {![touches_x $terminals]} {
-            lappend devices [list npn_device integrator_$name $size $terminals]
+            set device [list npn_device integrator_$name $size $terminals]
+            if {"gate" in [dict values $terminals]} {lappend first $device} else {lappend rest $device}
         }
     }
     foreach {name kind size terminals} $integrator_mos {
         if {![touches_x $terminals]} {
-            lappend devices [list mos_device integrator_$name $kind $size $terminals]
+            set device [list mos_device integrator_$name $kind $size $terminals]
+            if {"gate" in [dict values $terminals]} {lappend first $device} else {lappend rest $device}
         }
     }
-    return $devices
+    return [concat $first $rest]
 }
 
 # resistors longer than rsil_across lie along a row of their own on top
