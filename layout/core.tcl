@@ -3,7 +3,7 @@ set gm_side 8
 set gm_npn {npn13G2 1 0.9}
 set termination {2 13.1}
 set degeneration {1 20.3}
-set gm_tail {1 18.9}
+set gm_tail {1 20.3}
 
 set quad_npn {npn13G2 1 0.9}
 set quad_copies 2
@@ -48,7 +48,7 @@ set integrator_rsil {
     RCL   {4 8.5}   {R1 cl R2 gate}
 }
 
-set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n outp outn vcmi vbn vcc gnd}
+set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n outp outn vcmi vbn vcc gnd}
 
 # track order in the channels, from the bottom: the integration nodes and the quad emitters first,
 # so that their stubs stay short, and the supplies last
@@ -609,20 +609,25 @@ proc integrator_x_devices {} {
     return [concat $devices [lrange $clamps 1 end]]
 }
 
+# the devices on the reset gate come first, next to the gate's spine, because every fF on the
+# gate slows the reset
 proc integrator_other_devices {} {
     global integrator_npn integrator_mos
-    set devices {}
+    set first {}
+    set rest {}
     foreach {name size terminals} $integrator_npn {
         if {![touches_x $terminals]} {
-            lappend devices [list npn_device integrator_$name $size $terminals]
+            set device [list npn_device integrator_$name $size $terminals]
+            if {"gate" in [dict values $terminals]} {lappend first $device} else {lappend rest $device}
         }
     }
     foreach {name kind size terminals} $integrator_mos {
         if {![touches_x $terminals]} {
-            lappend devices [list mos_device integrator_$name $kind $size $terminals]
+            set device [list mos_device integrator_$name $kind $size $terminals]
+            if {"gate" in [dict values $terminals]} {lappend first $device} else {lappend rest $device}
         }
     }
-    return $devices
+    return [concat $first $rest]
 }
 
 # resistors longer than rsil_across lie along a row of their own on top
