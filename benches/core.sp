@@ -51,7 +51,7 @@ cinn sign1 inn 1n
 xloadp outp 0 cap_cmim w=8.1u l=8.1u m=1
 xloadn outn 0 cap_cmim w=8.1u l=8.1u m=1
 
-xdut inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n outp outn vcmi vbn vcc 0 core
+xdut inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n gate outp outn vcmi vbn vcc 0 core
 
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ vckn_w ckn_w 0 {clock_n}
 rckp_w ckp_w clkp_w 50
 rckn_w ckn_w clkn_w 50
 xclkbuf_w clkp_w clkn_w clk_p_w clk_n_w rst_p_w rst_n_w vbn_w vcc 0 clkbuf
-xcore_w inp_w inn_w trka_p_w trka_n_w trkb_p_w trkb_n_w rst_p_w rst_n_w x_p_w x_n_w outp_w outn_w
+xcore_w inp_w inn_w trka_p_w trka_n_w trkb_p_w trkb_n_w rst_p_w rst_n_w x_p_w x_n_w gate_w outp_w outn_w
 + vcmi_w vbn_w vcc 0 core
 xloadp_w outp_w 0 cap_cmim w=8.1u l=8.1u m=1
 xloadn_w outn_w 0 cap_cmim w=8.1u l=8.1u m=1
@@ -124,8 +124,8 @@ let window_trka_v = v(trka_p_w) - v(trka_n_w)
 let window_trkb_v = v(trkb_p_w) - v(trkb_n_w)
 let hold_trka_v = v(xhold.trka_p) - v(xhold.trka_n)
 let hold_trkb_v = v(xhold.trkb_p) - v(xhold.trkb_n)
-let hold_gate_v = v(vcc) - v(xhold.xcore.xintegrator.gate)
-let window_gate_v = v(vcc) - v(xcore_w.xintegrator.gate)
+let hold_gate_v = v(vcc) - v(xhold.gate)
+let window_gate_v = v(vcc) - v(gate_w)
 print window_trka_v window_trkb_v hold_trka_v hold_trkb_v hold_gate_v window_gate_v
 
 * node capacitance in the hold state, from the differential admittance at 10 GHz

@@ -8,7 +8,7 @@ xdelay_b clk_n clk_p trkb_p trkb_n vbn vquad vcc gnd delay
 xdelay_a clk_n clk_p trka_p trka_n vtune vquad vcc gnd delay
 
 * gm, switch and integrator, drawn as one cell
-xcore inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n outp outn vcmi vbn vcc gnd core
+xcore inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n gate outp outn vcmi vbn vcc gnd core
 
 * estimated wire loads between the blocks outside the drawn core
 xw_clkp clk_p gnd cparasitic C=15f

@@ -18,6 +18,7 @@ C {iopin.sym} -400 -450 0 0 {name=p6 lab=outn}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=gnd}
+C {iopin.sym} -400 -330 0 0 {name=p10 lab=gate}
 C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -480 0 0 {name=l1 lab=x_p}
 C {lab_pin.sym} -100 -420 0 0 {name=l2 lab=gnd}

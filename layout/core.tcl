@@ -48,7 +48,7 @@ set integrator_rsil {
     RCL   {4 8.5}   {R1 cl R2 gate}
 }
 
-set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n outp outn vcmi vbn vcc gnd}
+set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n gate outp outn vcmi vbn vcc gnd}
 
 # track order in the channels, from the bottom: the integration nodes and the quad emitters first,
 # so that their stubs stay short, and the supplies last
