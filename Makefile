@@ -11,11 +11,13 @@ TEMP ?=
 corner_temp = $(if $(filter typ,$(1)),27,$(if $(findstring cold,$(1)),0,85))
 SELECTED := $(foreach c,$(CORNERS),$(if $(and $(if $(CORNER),$(findstring $(CORNER),$(c)),x),$(if $(TEMP),$(filter $(TEMP),$(call corner_temp,$(c))),x)),$(c)))
 
-.PHONY: all netlist typ corners mc test layout model datasheet linearity-long clean
+.PHONY: all netlist gds typ corners mc test layout model datasheet linearity-long clean
 
 all: netlist
 
 netlist: $(NETLISTS) build/netlist/core.spice
+
+gds: build/gds/core.gds
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
