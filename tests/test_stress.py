@@ -71,7 +71,7 @@ xp dp gp vcc vcc sg13_lv_pmos w=1u l=0.13u
 """
 
 
-def synthetic_stress(tmp_path, values, cells=CELLS):
+def synthetic_run(tmp_path, values, cells=CELLS):
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "cells.spice").write_text(cells)
     time = np.linspace(0, 1e-9, 11)
@@ -83,7 +83,11 @@ def synthetic_stress(tmp_path, values, cells=CELLS):
     for node, peak in values.get("peaks", {}).items():
         vectors["xtop." + node][5] = peak
     plot = Plot(tmp_path / "x.raw", "Transient Analysis", "time", vectors)
-    devices = stress.read_devices(tmp_path / "run.sp", tmp_path / "cells.spice")
+    return plot, stress.read_devices(tmp_path / "run.sp", tmp_path / "cells.spice")
+
+
+def synthetic_stress(tmp_path, values, cells=CELLS):
+    plot, devices = synthetic_run(tmp_path, values, cells)
     return stress.stress_figures(plot, devices, "top")
 
 
@@ -180,14 +184,7 @@ def test_steady_part_needs_points(tmp_path):
 @pytest.mark.parametrize("bases, value, where", [("bb", 0.4, "xtop.xb"), ("ba,bb", 0.5, "xtop.xa")])
 def test_quads_by_base_net(tmp_path, bases, value, where):
     values = {"ba": 0.5, "ca": 0.0, "bb": 0.4, "cb": 0.0, "bh": 0.9, "ch": 0.0}
-    (tmp_path / "run.sp").write_text(DECK)
-    (tmp_path / "cells.spice").write_text(CELLS)
-    time = np.linspace(0, 1e-9, 11)
-    vectors = {"time": time, "vcc": np.full_like(time, 2.5)}
-    for node in ("ca", "ba", "ea", "cb", "bb", "eb", "ch", "bh", "eh", "dm", "gm", "sm", "dp", "gp"):
-        vectors["xtop." + node] = np.full_like(time, values.get(node, 0.0))
-    plot = Plot(tmp_path / "x.raw", "Transient Analysis", "time", vectors)
-    devices = stress.read_devices(tmp_path / "run.sp", tmp_path / "cells.spice")
+    plot, devices = synthetic_run(tmp_path, values)
     # the npn13G2v with its base at 0.9 V is never a quad
     figures, locations = stress.stress_figures(plot, devices, "nocell", stress.parse_bases(bases))
     assert figures["quad_vbc_max_v"] == pytest.approx(value)
