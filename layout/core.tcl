@@ -8,7 +8,7 @@ set gm_tail {1 20.3}
 set quad_npn {npn13G2 1 0.9}
 set quad_copies 2
 
-set cap_unit {5.8 5.8}
+set cap_unit {4.1 4.1}
 set cap_side 3
 
 # integrator devices: name, kind, size and terminals
