@@ -768,4 +768,77 @@ With the core drawn and its extraction in every bench, the hold bench at typ gav
 
 Integration units cut from 5.8 to 4.1 um, to take back the extracted capacitance on x, restored the held gain at typ (1.02, hold 107.5 ps, droop 0.78 %FS) but not slow_hot (held gain 0.40, hold 6.7 ps). 30 and 25 ohm instead of 35 ohm under the rst_n follower, which turn the reset on earlier and faster, gave held gains of 0.27 and 0.42 at slow_hot with the 5.8 um units. With the 4.1 um units, 25 ohm and a clamp resistor of 11 um instead of 8.5 um (a larger gate swing), or 25 ohm and 140 um node switches, the nodes were reset again (held gain 0.67 at slow_hot), but the output still moved 3.1 to 3.8 mV between 20 and 40 ps after quad A off against a band of 2.0 mV, and the hold was 3.7 and 4.6 ps with droop 3.1 and 2.7 %FS. On the schematic the same residue was 1.3 to 1.6 mV.
 
-EXTRA_CORE
+Sign-off run with 4.1 um units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sign-off run of the whole configuration with the 4.1 um units, stopped before its fault run, gave on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - function, dB
+     - 43.7
+     - 40.6
+     - 36.5
+     - 29.0
+     - 43.5
+   * - held gain, channel
+     - 1.04
+     - 0.91
+     - 0.44
+     - 1.34
+     - 1.03
+   * - gap, ps
+     - 3.8
+     - 3.1
+     - 6.2
+     - 7.3
+     - 4.9
+   * - hold, ps
+     - 107.5
+     - 8.8
+     - 6.7
+     - 112.1
+     - 110.4
+   * - droop, %FS
+     - 0.78
+     - 2.21
+     - 23.4
+     - 0.35
+     - 0.52
+   * - sfdr, dBc
+     - 40.1
+     - 39.3
+     - 34.4
+     - 29.4
+     - 40.4
+   * - noise, uVrms (estimate from .noise)
+     - 527
+     - 874
+     - 1605
+     - 484
+     - 574
+   * - bandwidth, GHz
+     - 11.26
+     - 9.08
+     - 9.29
+     - 8.97
+     - 11.52
+
+Power at typ was 99.35 mW. At fast_cold the 7.3 ps gap and the held gain of 1.34 drove the quads into saturation (steady forward bias 0.52 V), and at the slow corners the nodes were not reset. A second run with the 5.8 um units was worse: function 23.7 dB at fast_cold and 26.0 dB at slow_hot, 38.9 dB at slow_cold, sfdr 34.5 dBc at slow_cold, and a steady quad forward bias of 0.44 to 0.51 V at every corner but typ and fast_hot. The 4.1 um units were kept. The offset bench gave a sigma of 19 mV over 29 of its 30 samples, against 6.0 mV on the schematic, with single samples up to 49 mV. The slower release of the extracted reset gate integrates each pair's offset current for longer.
+
+Release-assist PMOS of 40 um
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The release-assist PMOS MU puts its 80 um drain on the reset gate. At 40 um the held gain of the hold bench on the extracted core rose at slow_hot from 0.25 to 0.31 with the 5.8 um units and from 0.40 to 0.47 with the 4.1 um units, and at slow_cold to 0.49 and 0.71, but the hold stayed at 2 to 14 ps and the droop at 1.6 to 4.3 %FS. It was not kept, because its effect on the gap at the fast corners was not run.
+
+Open on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset does not clear the integration nodes at the slow corners on the extracted core, and the release is slower than on the schematic, which also raises the offset. Three kinds of attempt were recorded above (a shorter or stronger reset drive, wider node switches, a lighter reset gate) and none closed the rows. What remains is to take the reset gate's load down by about 60 fF (a bulk tap away from the PMOS gate bars, a smaller release assist), or to give the reset driver more current, which the power row does not leave without current given back elsewhere.

@@ -18,18 +18,25 @@ The held value is the input averaged over the window, so the response is sinc(pi
 inp/inn -> [gm] --ia/ib--> [switch] --x_p/x_n--> [integrator] --> outp/outn
  50 ohm    two degenerated   quad A straight      cap_cmim, PMOS      100 fF each
  to vcmi   pairs             quad B crossed       reset and driver,
-                                                  npn13G2v followers
+           |<------------------ core, drawn as one cell ----------------->|
 ```
 
 | cell | kind | file |
 |---|---|---|
 | clkbuf | xschem schematic | cells/clkbuf.sch |
 | delay (twice) | xschem schematic | cells/delay.sch |
-| switch | xschem schematic | cells/switch.sch |
-| gm | xschem schematic | cells/gm.sch |
-| integrator | xschem schematic | cells/integrator.sch |
+| gm | xschem schematic, drawn in core | cells/gm.sch |
+| switch | xschem schematic, drawn in core | cells/switch.sch |
+| integrator | xschem schematic, drawn in core | cells/integrator.sch |
 | bias | xschem schematic | cells/bias.sch |
-| holdwin | SPICE subcircuit | cells/holdwin.spice |
+| core | SPICE subcircuit over gm, switch and integrator, drawn by one Magic script | cells/core.spice, layout/core.tcl |
+| holdwin | SPICE subcircuit, the channel | cells/holdwin.spice |
+
+The core brings its integration nodes x_p and x_n and the reset gate out as ports, so that the benches can reach them under one name on the schematic and on the extraction.
+
+![Drawn core](doc/core_layout.png)
+
+The drawn core is 276 by 316 um. The gm input devices (eight separate instances a side in each pair) sit in common centroid with pairs A and B interleaved, the cap_cmim units sit in one row with dummies at both ends, and x_p and x_n, ia and ib run as mirrored pairs on their own spines. The picture is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes.
 
 ## What changed from the published design
 
@@ -100,22 +107,24 @@ The channel bench also prints gap_ps and the npn13G2v voltage, which the project
 
 ## Setting up and running
 
-The project needs the tools of this machine kind on PATH: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy and matplotlib, and `signoff`, the sign-off tool of the project. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the tools of this machine kind on PATH: ngspice 45, xschem, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, scipy, matplotlib and the klayout module, and `signoff`, the sign-off tool of the project. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up. The first runs the whole channel at typical and draws the window response, the second installs the Python packages and passes the tests:
 
 ```
 make typ
-python3 -m pip install numpy scipy matplotlib pytest && make test
+python3 -m pip install numpy scipy matplotlib pytest klayout && make test
 ```
 
 | target | what it does |
 |---|---|
-| `make typ` | channel and bandwidth benches at typ through `signoff sim`, then `doc/window_response.png` |
+| `make typ` | channel and bandwidth benches at typ on the extracted core through `signoff sim`, then `doc/window_response.png` from that run |
 | `make corners` | every bench at every corner; `CORNER=slow TEMP=85` narrows it |
 | `make mc` | the offset bench with its 30 fixed-seed mismatch samples |
-| `make test` | the tests of the measurement scripts |
-| `make netlist` | xschem netlists of the leaf cells in build/netlist |
-| `make layout`, `make model`, `make datasheet`, `make linearity-long` | not built yet; each stands as its own key in `signoff/pending` |
+| `make test` | the tests of the measurement and layout scripts |
+| `make netlist` | xschem netlists of the leaf cells, and the core's netlist over gm, switch and integrator, in build/netlist |
+| `make gds` | the drawn core, build/gds/core.gds, from `layout/core.tcl` |
+| `make layout` | the drawn core, its picture, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core bench) |
+| `make model`, `make datasheet`, `make linearity-long` | not built yet; each stands as its own key in `signoff/pending` |
 
-CI runs `.ci/run`: it installs the Python packages, runs `make test`, netlists the cells, runs `signoff run signoff/holdwin.toml` whole and prints `signoff/pending`. The last run took 760 s of wall time on 8 cores.
+CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists and the drawn core, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. CI_WALL_TIME
