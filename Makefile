@@ -11,11 +11,13 @@ TEMP ?=
 corner_temp = $(if $(filter typ,$(1)),27,$(if $(findstring cold,$(1)),0,85))
 SELECTED := $(foreach c,$(CORNERS),$(if $(and $(if $(CORNER),$(findstring $(CORNER),$(c)),x),$(if $(TEMP),$(filter $(TEMP),$(call corner_temp,$(c))),x)),$(c)))
 
-.PHONY: all netlist typ corners mc test layout model datasheet linearity-long clean
+.PHONY: all netlist gds typ corners mc test layout model datasheet linearity-long clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/core.spice
+
+gds: build/gds/core.gds
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -23,27 +25,47 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit $*"; rm -f $@; exit 1; }
 
 TYP_BANDWIDTH := build/typ/spec/bandwidth/typ
-TYP_VIEW := schematic
+TYP_VIEW := the extracted core with the other blocks as schematics
 TYP_RUN := the bandwidth bench of make typ at typ, $(TYP_VIEW)
 
-typ: netlist
+typ: netlist build/gds/core.gds
 	signoff sim $(CONFIG) channel bandwidth --corner typ --out build/typ
 	python3 scripts/plot_window_response.py $(TYP_BANDWIDTH)/bandwidth.csv \
 		--ti-ps "$$(awk '$$1 == "ti_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
 		--t-edge-ps "$$(awk '$$1 == "t_edge_ps" {print $$3}' $(TYP_BANDWIDTH)/post.log)" \
 		--run "$(TYP_RUN)" -o doc/window_response.png
 
-corners: netlist
+corners: netlist build/gds/core.gds
 	@test -n "$(SELECTED)" || { echo "no corner matches CORNER=$(CORNER) TEMP=$(TEMP)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(SELECTED))) --samples 0 --out build/corners
 
-mc: netlist
+mc: netlist build/gds/core.gds
 	signoff sim $(CONFIG) offset --corner typ --samples 30 --out build/mc
 
 test:
 	python3 -m pytest -q tests
 
-layout model datasheet linearity-long:
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/netlist/core.spice: cells/core.spice build/netlist/gm.spice build/netlist/switch.spice build/netlist/integrator.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		build/netlist/gm.spice build/netlist/switch.spice build/netlist/integrator.spice cells/core.spice > $@
+
+# magic exits with 0 after a script error, so the log and the written file are checked instead
+build/gds/core.gds: layout/core.tcl layout/pcells.py
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > magic.log 2>&1; \
+		if test -s $(CURDIR)/$@ && grep -q "^core written" magic.log && ! grep -q "Error\|I/O error" magic.log; \
+		then :; else tail -20 magic.log; rm -f $(CURDIR)/$@; exit 1; fi
+
+doc/core_layout.png: build/gds/core.gds scripts/plot_layout.py
+	python3 scripts/plot_layout.py $< -o $@ --title "Holdwin core: gm, switch and integrator"
+
+layout: build/netlist/core.spice build/gds/core.gds doc/core_layout.png
+	signoff run signoff/core.toml
+
+model datasheet linearity-long:
 	@echo "make $@ is not built yet; it stands as the key $@ in signoff/pending"
 	@exit 1
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {integration capacitors, three 50 fF units a node for a common-centroid array; smaller units raise the held gain but let the quads saturate at slow_hot when they turn back on} -100 -560 0 0 0.25 0.25 {}
+T {integration capacitors, three 25 fF units a node for a common-centroid array; the drawn core adds about 75 fF of wiring and device parasitics to each node, so the units are half of what the schematic alone would need for the same held gain} -100 -560 0 0 0.25 0.25 {}
 T {reset: 112 um node switches to vcc carry the quads' 3.6 mA a node, wide enough that the nodes return to their reset level at slow_cold, where 80 um left them 0.3 V under vcc; the across switch equalises the pair} 600 -560 0 0 0.25 0.25 {}
 T {clamps hold x within a Vbe of vcc when the clock is missing and the quads are parked off} 1300 -560 0 0 0.25 0.25 {}
 T {npn13G2v followers see vcc - x + Vbe, up to 1.7 V; eight separate 1 um devices a side average their Vbe mismatch, 0.3 mA each} -100 -60 0 0 0.25 0.25 {}
@@ -18,22 +18,23 @@ C {iopin.sym} -400 -450 0 0 {name=p6 lab=outn}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {iopin.sym} -400 -330 0 0 {name=p10 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -480 0 0 {name=l1 lab=x_p}
 C {lab_pin.sym} -100 -420 0 0 {name=l2 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -20 -450 0 0 {name=CP2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -450 0 0 {name=CP2 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l3 lab=x_p}
 C {lab_pin.sym} -20 -420 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 60 -450 0 0 {name=CP3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 -450 0 0 {name=CP3 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -480 0 0 {name=l5 lab=x_p}
 C {lab_pin.sym} 60 -420 0 0 {name=l6 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 220 -450 0 0 {name=CN1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -450 0 0 {name=CN1 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=l9 lab=x_n}
 C {lab_pin.sym} 220 -420 0 0 {name=l10 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=CN2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=CN2 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -480 0 0 {name=l11 lab=x_n}
 C {lab_pin.sym} 300 -420 0 0 {name=l12 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -480 0 0 {name=l13 lab=x_n}
 C {lab_pin.sym} 380 -420 0 0 {name=l14 lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -450 0 0 {name=MRP l=0.13u w=112u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X ad=20.9p as=22.4p pd=118.6u ps=129.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -87,22 +88,6 @@ C {lab_pin.sym} 120 250 0 0 {name=l54 lab=gnd}
 C {sg13g2_pr/rsil.sym} 120 360 0 0 {name=RTN w=2e-6 l=41.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 330 0 0 {name=l55 lab=etn}
 C {lab_pin.sym} 120 390 0 0 {name=l56 lab=gnd}
-T {estimated wire loads} 300 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 300 120 0 0 {name=l57 lab=x_p}
-C {lab_pin.sym} 300 180 0 0 {name=l58 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 380 150 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 380 120 0 0 {name=l59 lab=x_n}
-C {lab_pin.sym} 380 180 0 0 {name=l60 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 460 150 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 460 120 0 0 {name=l61 lab=gate}
-C {lab_pin.sym} 460 180 0 0 {name=l62 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 540 150 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 540 120 0 0 {name=l63 lab=outp}
-C {lab_pin.sym} 540 180 0 0 {name=l64 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 620 150 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 620 120 0 0 {name=l65 lab=outn}
-C {lab_pin.sym} 620 180 0 0 {name=l66 lab=gnd}
 T {reset driver: an npn13G2v pair pulling the gates down to a clamp 1.0 to 1.1 V below vcc} 600 -60 0 0 0.25 0.25 {}
 T {its tail is a constant 12 mA mirrored from vbn, and the clamp QCL, not the tail, sets the low gate level} 600 -30 0 0 0.2 0.2 {}
 T {npn13G2v near the current density of the vbn reference, so RREF sees its 0.4 V; its collector sits a PMOS Vgs under vcc} 760 190 0 0 0.2 0.2 {}
@@ -164,12 +149,6 @@ C {lab_pin.sym} 1620 280 0 0 {name=d49 lab=gate}
 C {lab_pin.sym} 1580 250 0 0 {name=d50 lab=pg}
 C {lab_pin.sym} 1620 220 0 0 {name=d51 lab=vcc}
 C {lab_pin.sym} 1620 250 0 0 {name=d52 lab=vcc}
-C {sg13g2_pr/cap_cpara.sym} 1700 150 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 120 0 0 {name=d53 lab=tail}
-C {lab_pin.sym} 1700 180 0 0 {name=d54 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1780 150 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1780 120 0 0 {name=d55 lab=pg}
-C {lab_pin.sym} 1780 180 0 0 {name=d56 lab=gnd}
 T {clamp: the gate slews at the full tail current until Vbe plus 16 ohm of drop is reached, so the reset PMOS get about 1.0 V at the slow corners} 1860 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 250 0 0 {name=QCL model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1920 220 0 0 {name=d57 lab=vcc}
