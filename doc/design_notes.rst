@@ -842,3 +842,39 @@ Open on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The reset does not clear the integration nodes at the slow corners on the extracted core, and the release is slower than on the schematic, which also raises the offset. Three kinds of attempt were recorded above (a shorter or stronger reset drive, wider node switches, a lighter reset gate) and none closed the rows. What remains is to take the reset gate's load down by about 60 fF (a bulk tap away from the PMOS gate bars, a smaller release assist), or to give the reset driver more current, which the power row does not leave without current given back elsewhere.
+
+Crossed corners
+---------------
+
+The hold and window benches were run once, outside the sign-off, at four crossings of the specification's ranges, with the extracted core and the trim to T_i = 20 ps. They were added as corners to a copy of the configuration under build/ and run with `signoff sim`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - hold, ps
+     - droop, %FS
+     - held gain
+     - ti_min and ti_max, ps
+   * - slow and cold at high supply (ss, wcs, 0 C, 2.625 V)
+     - no operating point
+     - no operating point
+     - no operating point
+     - no operating point
+   * - fast and hot at low supply (ff, bcs, 85 C, 2.375 V)
+     - 106.2
+     - 0.86
+     - 1.02
+     - 7.46 and 43.6
+   * - passives slow, transistors fast (ff, bcs HBT, wcs rsil and cap_cmim, 85 C, 2.5 V)
+     - 34.5
+     - 1.34
+     - 0.81
+     - 6.50 and 35.9
+   * - passives fast, transistors slow (ss, wcs HBT, bcs rsil and cap_cmim, 0 C, 2.5 V)
+     - 0.56
+     - 38.5
+     - 0.34
+     - 8.14 and 41.8
+
+The window range holds at every crossing that ran. At slow and cold with the high supply ngspice again found no operating point (transient op failed, timestep too small), so the delay latch's cure does not reach that crossing. With slow transistors against fast passives the reset fails as it does at the slow corners, because the node switches are slow while the quads' common-mode current is high, and with fast transistors against slow passives the settling residue leaves the band. None of these was mended. They stand as the pending key crossed_corners.

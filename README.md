@@ -61,49 +61,23 @@ The drawn core is 276 by 316 um. The gm input devices (eight separate instances 
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, with estimated wire loads), in the sign-off run `signoff run signoff/holdwin.toml` that `.ci/run` makes on a fresh clone, with itune trimmed to T_i = 20 ps in each bench. The window plot above is drawn from the bandwidth bench of that run at typ. The point at 7.75 GHz (M = 31, aliased to 0.25 GHz) stands out because about 2 % of the previous sample is left after the reset.
+Every figure below comes from the sign-off run `signoff run signoff/holdwin.toml` that `.ci/run` makes on a fresh clone. Every bench simulates the extracted core (gm, switch and integrator as drawn, capacitance only) with clkbuf, delay and bias as schematics, and trims itune to T_i = 20 ps. The margin is the distance to the limit at the worst corner, negative where the row is missed. The noise figure is an estimate from .noise. The window plot at the top is drawn from the bandwidth bench of that run at typ.
 
-| row | limit | result | state |
-|---|---|---|---|
-| function_typ | SNDR at least 30 dB at typ | 44.0 dB | met |
-| function | at least 30 dB at every corner | 40.8 dB (fast_cold) to 45.0 dB | met |
-| bandwidth | at least 6 GHz | 7.69 GHz (slow_hot) to 11.5 GHz | met on the schematic; the extracted core is not built |
-| sfdr | at least 38 dBc | 38.7 dBc (fast_cold) to 43.3 dBc; no operating point at slow_cold and fast_hot | open |
-| noise | at most 700 uVrms, an estimate from .noise | 388 to 623 uVrms (slow_hot) | met |
-| droop | at most 1 %FS | 0.48 to 10.8 %FS (slow_hot) | open |
-| hold | at least 100 ps | 20.5 ps (slow_hot) to 129 ps | open |
-| offset | sigma at most 5 mV | 7.74 mV, 30 fixed-seed samples at typ | open |
-| window_short | at most 15 ps | 5.9 to 7.2 ps at itune = 50 uA | met |
-| window_long | at least 30 ps | 35.0 to 44.1 ps at itune = 15 uA | met |
-| power | at most 100 mW at typ | 91.8 mW | met |
-| vce | at most 1.5 V | 1.45 V | met |
-| reset_switch | at most 1.3 V | 1.29 V (fast_cold) | met |
-| model_agreement | at most 0.5 dB | no model yet | open |
-| bandwidth_stretch | at least 9 GHz (stretch) | 7.69 GHz at slow_hot | missed, gates nothing |
+RESULTS_TABLE
 
-Figures per corner printed by the benches:
+| figure of the run | value |
+|---|---|
+| offset sigma, 30 fixed-seed samples at typ, extracted core | OFFSET_SIGMA |
+| power at typ | POWER_TYP |
+| model_agreement | no model yet |
 
-| figure | unit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| channel.function_sndr_db | dB | 44.01 | 43.57 | 44.95 | 40.8 | 44.09 |
-| channel.power_mw | mW | 91.75 | 81.83 | 81.37 | 103 | 102.3 |
-| channel.vce_max_v | V | 1.397 | 1.409 | 1.401 | 1.451 | 1.434 |
-| channel.vce_max_hv_v | V | 1.857 | 1.92 | 1.836 | 1.841 | 1.889 |
-| channel.mos_vmax_v | V | 1.073 | 1.088 | 1.098 | 1.287 | 1.18 |
-| channel.gap_ps | ps | -0.2029 | -0.4251 | 4.593 | -4.589 | -1.017 |
-| channel.ti_ps | ps | 19.73 | 19.81 | 18.67 | 19.9 | 19.17 |
-| channel.gain |  | 0.8192 | 0.7373 | 0.5489 | 1.059 | 0.8308 |
-| bandwidth.bw_1db_ghz | GHz | 10.86 | 9.382 | 7.694 | 11.53 | 11.17 |
-| bandwidth.t_edge_ps | ps | 9.262 | 12.06 | 17.26 | 4.307 | 7.741 |
-| sfdr.sfdr_dbc | dBc | 41.7 | no run | 43.26 | 38.69 | no run |
-| noise.noise_uvrms | uVrms | 470.3 | 479.1 | 622.8 | 388.2 | 500.8 |
-| hold.hold_ps | ps | 122.8 | 129.4 | 20.47 | 120.8 | 117.7 |
-| hold.droop_pct | %FS | 2.433 | 4.467 | 10.77 | 0.4828 | 1.454 |
-| window.ti_min_ps | ps | 6.626 | 7.166 | 6.621 | 6.034 | 5.925 |
-| window.ti_max_ps | ps | 44.13 | 40.02 | 35.76 | 35.03 | 41.59 |
+The binding rows function, sfdr, noise, droop, hold and offset, and the project's row gap, are missed on the extracted core and stand in `signoff/pending` with their best figures. On the schematic the timing work met hold, droop and gap at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps). The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes, and at fast_cold the gap of 7.3 ps lets the quads saturate. The attempts on each row are in the design notes.
 
-The channel bench also prints gap_ps and the npn13G2v voltage, which the project bounds to 3 to 7 ps and 2.0 V. The sign-off tool's goals see only row figures, so both stand in `signoff/pending` with a reason starting 'tool:', and the table above is the check that stands in.
+The core configuration `signoff/core.toml` ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's deck, an LVS match, capacitance extraction, and its own row on the core alone, the held-value gain with the window and reset driven from bench sources (limits 0.45 to 1.5). Its planted fault, ib_p and ib_n swapped at quad B's emitters, is caught by LVS.
 
+| corner | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| core.gain, extracted core | 0.970 | 0.866 | 0.733 | 1.254 | 1.010 |
 
 ## Setting up and running
 
