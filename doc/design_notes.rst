@@ -437,7 +437,7 @@ The estimate at every corner, with the present integrator (schematic):
 
 The noise row misses at slow_hot, 890 against 700 uVrms, where the plan's first-cut budget gave 840. The trimmed window there is 16.6 ps, not 20 ps, so the held gain is 0.518 rather than about 0.62. Raising the gain by a smaller C_int leaves the gm and source term as it is, lowers the referred kT/C as the square root of C and the hold term as C. At the measured 16.6 ps window the total reaches 700 uVrms with a held gain of about 0.99 at slow_hot, and scaled to a 20 ps window (gm term times sqrt (16.6/20), gain 0.62) with about 0.79, which is the plan's 0.8. The first-cut hold state at typ gives 339 uV input-referred, 294 uV at the output, as the review measured. The gap is negative at four corners with the first-cut reset, and is then counted as zero.
 
-The planted fault (RDA of pair A ten times long) was rebased on the new gm schematic, because its context lines had moved. Applied to a copy, it raises the estimate at typ to 2451 uVrms (held gain -0.160, since pair B now outweighs pair A), against 501 uVrms without it, so the noise row still catches it.
+The planted fault (RDA of pair A ten times long) was rebased on the new gm schematic, because its context lines had moved. Applied to a copy, it raises the estimate at typ to 2451 uVrms (held gain -0.160, since pair B now outweighs pair A), against 501 uVrms without it, so the noise row still caught it. Once the core was drawn this fault no longer reached the benches and was replaced (see Planted fault and the operating point).
 
 Operating point of the whole channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -19,7 +19,7 @@ Findings of the first review
      - A 50 um reset PMOS per node (about 0.25 pF of gate) driven with 3 to 4 mA has a 60 to 80 ps time constant, so the release moves by 23 to 58 ps over corners.
      - serious
      - Node switches of 80 um and an across switch of 40 um, driven by an npn13G2v pair of eight 5 um emitters at a constant 12 mA that pulls the gate down to a clamp, with a PMOS assist on the release edge.
-     - channel figure gap_ps (goal 3 to 7 ps), row power
+     - row gap (3 to 7 ps), row power
    * - R2
      - The reset release depends on an RC edge and the PMOS threshold, while quad B follows delay_b, so the gap leaves its range.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - A 1 V swing puts about 1.6 V on the off driver transistor.
      - serious
      - Driver built from npn13G2v, held to 2.0 V.
-     - channel figure vce_max_hv_v (goal at most 2.0 V)
+     - row vce_hv (at most 2.0 V)
    * - R6
      - Current sources under vcc-level bases or collectors exceed 1.5 V collector-emitter.
      - serious
