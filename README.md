@@ -61,7 +61,7 @@ The drawn core is 276 by 316 um. The gm input devices (eight separate instances 
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/holdwin.toml` that `.ci/run` makes on a fresh clone. Every bench simulates the extracted core (gm, switch and integrator as drawn, capacitance only) with clkbuf, delay and bias as schematics, and trims itune to T_i = 20 ps. The margin is the distance to the limit at the worst corner, negative where the row is missed. The noise figure is an estimate from .noise. The window plot at the top is drawn from the bandwidth bench of that run at typ. Its point at 4.75 GHz sits about 0.2 dB above the sinc curve with the edge term, and its cause was not traced.
+Every figure below comes from the sign-off run `signoff run signoff/holdwin.toml` that `.ci/run` makes on a fresh clone. Every bench simulates the extracted core (gm, switch and integrator as drawn, capacitance only) with clkbuf, delay and bias as schematics, and trims itune to T_i = 20 ps. The margin is the distance to the limit at the worst corner, negative where the row is missed. The noise figure is an estimate from .noise. The window plot at the top is drawn by `scripts/plot_window_response.py` from the bandwidth bench of that run at typ. Its point at 4.75 GHz sits about 0.2 dB above the sinc curve with the edge term, and its cause was not traced.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | worst margin | state |
 |---|---|---|---|---|---|---|---|---|
