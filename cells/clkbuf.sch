@@ -85,10 +85,10 @@ C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QEN model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 420 -30 0 0 {name=l37 lab=vcc}
 C {lab_pin.sym} 380 0 0 0 {name=l38 lab=clk_n}
 C {lab_pin.sym} 420 30 0 0 {name=l39 lab=ern}
-C {sg13g2_pr/rsil.sym} 420 120 0 0 {name=RSER w=2u l=8.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 420 120 0 0 {name=RSER w=2u l=7.1u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 90 0 0 {name=l39s lab=ern}
 C {lab_pin.sym} 420 150 0 0 {name=l40s lab=rst_n}
-T {35 ohm under the rst_n follower: its rising edge into the driver base slows and its level drops about 80 mV, so the reset turns on later, while the sink still pulls rst_n down fast for the release; 40 ohm made the reset too short at slow_hot} 460 100 0 0 0.2 0.2 {}
+T {30 ohm under the rst_n follower: its rising edge into the driver base slows and its level drops, so the reset turns on later, while the sink still pulls rst_n down fast for the release; 40 ohm made the reset too short at slow_hot, and with the drawn core 35 ohm left a 7.3 ps gap and saturated quads at fast_cold} 460 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 0 0 0 {name=l40 lab=gnd}
 T {level shift, Nx=2 for low vbe} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2v.sym} 600 0 0 0 {name=QSP model=npn13G2v spiceprefix=X Nx=1 El=1.0}
