@@ -838,6 +838,11 @@ Release-assist PMOS of 40 um
 
 The release-assist PMOS MU puts its 80 um drain on the reset gate. At 40 um the held gain of the hold bench on the extracted core rose at slow_hot from 0.25 to 0.31 with the 5.8 um units and from 0.40 to 0.47 with the 4.1 um units, and at slow_cold to 0.49 and 0.71, but the hold stayed at 2 to 14 ps and the droop at 1.6 to 4.3 %FS. It was not kept, because its effect on the gap at the fast corners was not run.
 
+Gap at fast_cold on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 4.1 um units and 35 ohm under the rst_n follower, the extracted core at fast_cold had a 7.3 ps gap, a steady quad forward bias of 0.52 V and function 29.0 dB. The channel bench at fast_cold gave, with 30 ohm under the rst_n follower, function 39.3 dB, a 4.34 ps gap and a steady forward bias of 0.35 V, and with a 40 um release assist instead, function 38.1 dB and a gap of -0.88 ps. The 30 ohm resistor was kept. Its figures at the other corners are those of the sign-off run in the README.
+
 Open on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
