@@ -61,32 +61,32 @@ The drawn core is 276 by 316 um. The gm input devices (eight separate instances 
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/holdwin.toml` that `.ci/run` makes on a fresh clone. Every bench simulates the extracted core (gm, switch and integrator as drawn, capacitance only) with clkbuf, delay and bias as schematics, and trims itune to T_i = 20 ps. The margin is the distance to the limit at the worst corner, negative where the row is missed. The noise figure is an estimate from .noise. The window plot at the top is drawn by `scripts/plot_window_response.py` from the bandwidth bench of that run at typ. Its point at 4.75 GHz sits about 0.2 dB above the sinc curve with the edge term, and its cause was not traced.
+Every figure below comes from the sign-off run `signoff run signoff/holdwin.toml` that `.ci/run` makes on a fresh clone. Every bench simulates the extracted core (gm, switch and integrator as drawn, capacitance only) with clkbuf, delay and bias as schematics, and trims itune to T_i = 20 ps. The margin is the distance to the limit at the worst corner, negative where the row is missed. The noise figure is an estimate from .noise. The window plot at the top is drawn by `scripts/plot_window_response.py` from the bandwidth bench of that run at typ. The held-value gain follows the product of the window's sinc and the edge's sinc, with the 1 dB point at 11.3 GHz.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | worst margin | state |
 |---|---|---|---|---|---|---|---|---|
-| function_typ | at least 30 dB | 43.7 |  |  |  |  | 13.7 dB at typ | met |
-| function | at least 30 dB | 43.7 | 40.6 | 36.5 | 29 | 43.5 | -1.04 dB at fast_cold | missed |
-| bandwidth | at least 6 GHz | 11.3 | 9.08 | 9.29 | 8.97 | 11.5 | 2.97 GHz at fast_cold | met |
-| sfdr | at least 38 dBc | 40.1 | 39.3 | 34.4 | 29.4 | 40.4 | -8.6 dBc at fast_cold | missed |
-| noise | at most 700 uVrms | 527 | 874 | 1605 | 484 | 574 | -905 uVrms at slow_hot | missed |
-| droop | at most 1 %FS | 0.785 | 2.21 | 23.4 | 0.351 | 0.525 | -22.4 %FS at slow_hot | missed |
-| hold | at least 100 ps | 108 | 8.77 | 6.7 | 112 | 110 | -93.3 ps at slow_hot | missed |
-| window_short | at most 15 ps | 7.53 | 8.07 | 7.43 | 6.93 | 6.79 | 6.93 ps at slow_cold | met |
-| window_long | at least 30 ps | 41.1 | 33.5 | 32 | 49 | 41 | 2.01 ps at slow_hot | met |
-| power | at most 100 mW | 99.4 |  |  |  |  | 0.645 mW at typ | met |
-| vce | at most 1.5 V | 1.4 | 1.41 | 1.4 | 1.43 | 1.43 | 0.0697 V at fast_cold | met |
-| reset_switch | at most 1.3 V | 1.08 | 1.04 | 1.03 | 1.21 | 1.2 | 0.0889 V at fast_cold | met |
-| gap | 3 to 7 ps | 3.81 | 3.09 | 6.23 | 7.3 | 4.92 | -0.301 ps at fast_cold | missed |
-| vce_hv | at most 2.0 V | 1.88 | 1.93 | 1.83 | 1.89 | 1.9 | 0.0746 V at slow_cold | met |
-| bandwidth_stretch | at least 9 GHz | 11.3 | 9.08 | 9.29 | 8.97 | 11.5 | -0.0307 GHz at fast_cold | missed, stretch, gates nothing |
+| function_typ | at least 30 dB | 43.9 |  |  |  |  | 13.9 dB at typ | met |
+| function | at least 30 dB | 43.9 | 42.3 | 33.9 | 39.3 | 43.5 | 3.91 dB at slow_hot | met |
+| bandwidth | at least 6 GHz | 11.3 | 9.02 | 9.06 | 11.9 | 11.5 | 3.02 GHz at slow_cold | met |
+| sfdr | at least 38 dBc | 40.5 | 33 | 38.9 | 36.7 | 40.4 | -5.04 dBc at slow_cold | missed |
+| noise | at most 700 uVrms | 504 | 642 | 1239 | 430 | 554 | -539 uVrms at slow_hot | missed |
+| droop | at most 1 %FS | 0.808 | 1.74 | 3.8 | 0.311 | 0.57 | -2.8 %FS at slow_hot | missed |
+| hold | at least 100 ps | 107 | 14.3 | 2.11 | 112 | 109 | -97.9 ps at slow_hot | missed |
+| window_short | at most 15 ps | 7.54 | 8.11 | 7.46 | 6.91 | 6.78 | 6.89 ps at slow_cold | met |
+| window_long | at least 30 ps | 41.1 | 33.6 | 32 | 49 | 41 | 2.05 ps at slow_hot | met |
+| power | at most 100 mW | 99.5 |  |  |  |  | 0.466 mW at typ | met |
+| vce | at most 1.5 V | 1.4 | 1.41 | 1.4 | 1.43 | 1.43 | 0.0693 V at fast_cold | met |
+| reset_switch | at most 1.3 V | 1.08 | 1.04 | 1.03 | 1.21 | 1.2 | 0.0898 V at fast_cold | met |
+| gap | 3 to 7 ps | 2.68 | 1.76 | 4.76 | 4.34 | 3.4 | -1.24 ps at slow_cold | missed |
+| vce_hv | at most 2.0 V | 1.87 | 1.92 | 1.82 | 1.88 | 1.9 | 0.0828 V at slow_cold | met |
+| bandwidth_stretch | at least 9 GHz | 11.3 | 9.02 | 9.06 | 11.9 | 11.5 | 0.0239 GHz at slow_cold | met, stretch, gates nothing |
 
 | row | result |
 |---|---|
-| offset (sigma at most 5 mV) | 19.0 mV over the 29 of the 30 fixed-seed samples at typ that ran, extracted core; sample 10 found no operating point; missed |
+| offset (sigma at most 5 mV) | 16.2 mV over the 30 fixed-seed samples at typ, extracted core; missed |
 | model_agreement (at most 0.5 dB) | no model yet; pending |
 
-The binding rows function, sfdr, noise, droop, hold and offset, and the project's row gap, are missed on the extracted core and stand in `signoff/pending` with their best figures. In the schematic runs of the timing work, which the design notes record, hold, droop and gap were met at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps), and the function row was met at every corner on the schematic in the first cut and after the timing work. The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes, and at fast_cold the gap of 7.3 ps lets the quads saturate. The attempts on each row are in the design notes.
+The binding rows sfdr, noise, droop, hold and offset, and the project's row gap, are missed on the extracted core and stand in `signoff/pending` with their best figures. In the schematic runs of the timing work, which the design notes record, hold, droop and gap were met at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps). The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes before the quads turn back on, and the later release pulls the gap under 3 ps at typ and slow_cold. The attempts on each row are in the design notes.
 
 The core configuration `signoff/core.toml` ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's deck, an LVS match, capacitance extraction, and its own row on the core alone, the held-value gain with the window and reset driven from bench sources (limits 0.45 to 1.5). Its planted fault, ib_p and ib_n swapped at quad B's emitters, is caught by LVS.
 
@@ -116,4 +116,4 @@ python3 -m pip install numpy scipy matplotlib pytest klayout && make test
 | `make layout` | the drawn core, its picture, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core bench) |
 | `make model`, `make datasheet`, `make linearity-long` | not built yet; each stands as its own key in `signoff/pending` |
 
-CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists and the drawn core, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The last run of `.ci/run` on a fresh clone, the run that the results above come from, took 1285 s of wall time on 8 cores, with other simulations sharing the machine. It ended SIGNOFF PASS for the core configuration and SIGNOFF OPEN for holdwin.toml, with both planted faults caught.
+CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists and the drawn core, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The run of `.ci/run` on a fresh clone that the results above come from took 1151 s of wall time on 8 cores. It ended SIGNOFF PASS for the core configuration, and for holdwin.toml every failed row stands in `signoff/pending`, with both planted faults caught.
