@@ -846,7 +846,7 @@ With the 4.1 um units and 35 ohm under the rst_n follower, the extracted core at
 Open on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reset does not clear the integration nodes at the slow corners on the extracted core, and the release is slower than on the schematic, which also raises the offset. Three kinds of attempt were recorded above (a shorter or stronger reset drive, wider node switches, a lighter reset gate) and none closed the rows. What remains is to take the reset gate's load down by about 60 fF (a bulk tap away from the PMOS gate bars, a smaller release assist), or to give the reset driver more current, which the power row does not leave without current given back elsewhere.
+The reset does not clear the integration nodes at the slow corners on the extracted core, and the release is slower than on the schematic, which also raises the offset and, with 30 ohm under the rst_n follower, pulls the gap under 3 ps at typ and slow_cold. Three kinds of attempt were recorded above (a shorter or stronger reset drive, wider node switches, a lighter reset gate) and none closed the rows. What remains is to take the reset gate's load down by about 60 fF (a bulk tap away from the PMOS gate bars, a smaller release assist), or to give the reset driver more current, which the power row does not leave without current given back elsewhere.
 
 Crossed corners
 ---------------
