@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 
 import waveforms
-from waveforms import MeasurementError
+from hold import step_gain
+from waveforms import HELD_DELAY, MeasurementError
 
-# the held value is taken at the end of the settling allowance after quad A turns off
-SETTLE = 20e-12
 MINIMUM_PERIODS = 4
 
 
@@ -27,7 +26,7 @@ def windows(plot, skip):
         turned_on = b_on[b_on > b]
         if len(turned_on) and a >= turned_on[0]:
             raise MeasurementError(f"quad B off at {b * 1e12:.2f} ps has no quad A off before quad B turns on")
-        if a + SETTLE > time[-1]:
+        if a + HELD_DELAY > time[-1]:
             break
         pairs.append((b, a))
     pairs = pairs[skip:]
@@ -39,16 +38,11 @@ def windows(plot, skip):
 def core_figures(plot, skip):
     pairs = windows(plot, skip)
     time = plot.time
-    held = waveforms.value_at(time, plot.vector("out"), pairs[:, 1] + SETTLE)
+    held = waveforms.value_at(time, plot.vector("out"), pairs[:, 1] + HELD_DELAY)
     inputs = np.array([waveforms.mean_over(time, plot.vector("vin"), b, a) for b, a in pairs])
 
-    high, low = inputs > 0, inputs < 0
-    if not np.any(high) or not np.any(low):
-        raise MeasurementError("both input polarities are needed for the gain")
-    swing = np.mean(inputs[high]) - np.mean(inputs[low])
-    gain = (np.mean(held[high]) - np.mean(held[low])) / swing
     return {
-        "gain": gain,
+        "gain": step_gain(held, inputs, inputs > 0, inputs < 0),
         "window_ps": float(np.mean(pairs[:, 1] - pairs[:, 0])) * 1e12,
     }
 

@@ -29,7 +29,7 @@ def core_plot(gain=0.7, offset=0.0, count=8, levels=None, settle_error=0.0, swap
         for level, (_, _, a_off, reset_on, _, _) in zip(levels, events):
             span = (time >= a_off) & (time < reset_on)
             # the output still moves by settle_error until the end of the settling allowance
-            late = np.clip(1 - (time[span] - a_off) / core_gain.SETTLE, 0, 1)
+            late = np.clip(1 - (time[span] - a_off) / waveforms.HELD_DELAY, 0, 1)
             result[span] = gain * level + offset + settle_error * late
         return result
 
@@ -75,7 +75,7 @@ def test_swapped_drives_fail():
 
 
 def test_one_sided_input_fails():
-    with pytest.raises(MeasurementError, match="both input polarities"):
+    with pytest.raises(MeasurementError, match="both input levels"):
         core_gain.core_figures(core_plot(levels=[0.15] * 8), skip=1)
 
 
