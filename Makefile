@@ -11,7 +11,7 @@ TEMP ?=
 corner_temp = $(if $(filter typ,$(1)),27,$(if $(findstring cold,$(1)),0,85))
 SELECTED := $(foreach c,$(CORNERS),$(if $(and $(if $(CORNER),$(findstring $(CORNER),$(c)),x),$(if $(TEMP),$(filter $(TEMP),$(call corner_temp,$(c))),x)),$(c)))
 
-.PHONY: all netlist gds typ corners mc test layout model datasheet linearity-long clean
+.PHONY: all netlist gds typ corners mc offset-contributors test layout model datasheet linearity-long clean
 
 all: netlist
 
@@ -40,7 +40,11 @@ corners: netlist build/gds/core.gds
 	signoff sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(SELECTED))) --samples 0 --out build/corners
 
 mc: netlist build/gds/core.gds
-	signoff sim $(CONFIG) offset --corner typ --samples 30 --out build/mc
+	signoff sim $(CONFIG) offset offset_drawn --corner typ --samples 30 --out build/mc
+
+# each device group's share of the offset, from the first ten samples of make mc
+offset-contributors: mc
+	python3 scripts/offset_contributors.py build/mc/spec/offset --samples 10 --out build/offset_contributors
 
 test:
 	python3 -m pytest -q tests

@@ -831,7 +831,7 @@ A sign-off run of the whole configuration with the 4.1 um units, stopped before 
      - 8.97
      - 11.52
 
-Power at typ was 99.35 mW. At fast_cold the 7.3 ps gap and the held gain of 1.34 drove the quads into saturation (steady forward bias 0.52 V), and at the slow corners the nodes were not reset. A second run with the 5.8 um units was worse: function 23.7 dB at fast_cold and 26.0 dB at slow_hot, 38.9 dB at slow_cold, sfdr 34.5 dBc at slow_cold, and a steady quad forward bias of 0.44 to 0.51 V at every corner but typ and fast_hot. The 4.1 um units were kept. The offset bench gave a sigma of 19 mV over 29 of its 30 samples, against 6.0 mV on the schematic, with single samples up to 49 mV. The slower release of the extracted reset gate integrates each pair's offset current for longer.
+Power at typ was 99.35 mW. At fast_cold the 7.3 ps gap and the held gain of 1.34 drove the quads into saturation (steady forward bias 0.52 V), and at the slow corners the nodes were not reset. A second run with the 5.8 um units was worse: function 23.7 dB at fast_cold and 26.0 dB at slow_hot, 38.9 dB at slow_cold, sfdr 34.5 dBc at slow_cold, and a steady quad forward bias of 0.44 to 0.51 V at every corner but typ and fast_hot. The 4.1 um units were kept. The offset bench gave a sigma of 19 mV over 29 of its 30 samples, against 6.0 mV on the schematic, with single samples up to 49 mV. This was first put down to the slower release of the extracted reset gate. The cause lies in the extracted netlist instead (see Offset on the extracted core).
 
 Release-assist PMOS of 40 um
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -846,7 +846,58 @@ With the 4.1 um units and 35 ohm under the rst_n follower, the extracted core at
 Open on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reset does not clear the integration nodes at the slow corners on the extracted core, and the release is slower than on the schematic, which also raises the offset and, with 30 ohm under the rst_n follower, pulls the gap under 3 ps at typ and slow_cold. Three kinds of attempt were recorded above (a shorter or stronger reset drive, wider node switches, a lighter reset gate) and none closed the rows. What remains is to take the reset gate's load down by about 60 fF (a bulk tap away from the PMOS gate bars, a smaller release assist), or to give the reset driver more current, which the power row does not leave without current given back elsewhere.
+The reset does not clear the integration nodes at the slow corners on the extracted core, and the release is slower than on the schematic, which with 30 ohm under the rst_n follower pulls the gap under 3 ps at typ and slow_cold. Three kinds of attempt were recorded above (a shorter or stronger reset drive, wider node switches, a lighter reset gate) and none closed the rows. What remains is to take the reset gate's load down by about 60 fF (a bulk tap away from the PMOS gate bars, a smaller release assist), or to give the reset driver more current, which the power row does not leave without current given back elsewhere.
+
+Offset on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted netlist that the sign-off simulates lists the parallel bipolar instances of one place as one device of summed Nx: each gm side's eight npn13G2 become one device with Nx 8, each quad position's two become one with Nx 2, and each side's eight followers one npn13G2v with Nx 8. The layout draws them as separate PCells, and the flat extraction lists them separately. The kit's npn13G2 and npn13G2v draw one 10 % emitter-area mismatch per instance whatever its Nx, so the merged netlist gives each side one draw in place of the average of eight, and the offset row read 16.2 mV over the 30 fixed-seed samples at typ.
+
+`scripts/drawn_devices.py` splits each merged device of the extracted core back into the instances of the schematic at the same collector, base and emitter nets, which LVS has matched, and fails where the emitter counts differ. The bench offset_drawn runs the offset bench on that netlist with the same corner header and seeds. Over the same 30 samples it gave a sigma of 6.70 mV (`make mc`). The offset row stays in `signoff/pending` with a reason that starts with 'tool:', and the project's row offset_drawn, with the same limit, stands in for it. It is missed.
+
+`make offset-contributors` reruns the first ten samples of `make mc` with the kit's mismatch switched off (mm_ok = 0) on every device outside one group, on the split netlist. The bench's replica PMOS and load capacitors keep their mismatch in every group. With ten samples each sigma is known to about 25 %. The factors come from one run with no mismatch and 5 mV under inp on the inp-side bases of one pair, against the same run without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - sigma, mV
+     - schematic, eight-instance gm pairs, first cut's timing, mV
+   * - every group
+     - 5.47
+     - 4.74 (30 samples)
+   * - gm pair A
+     - 3.87
+     - 3.64
+   * - gm pair B
+     - 2.12
+     - 2.03
+   * - quads
+     - 0.90
+     - 2.71
+   * - output followers and their tails
+     - 3.63
+     - 2.27
+   * - reset switches
+     - 0.58
+     - 1.55
+   * - gm resistors
+     - 1.63
+     - 0.66
+   * - cap_cmim integration units
+     - 0.10
+     - 0.08
+   * - everything else (delays, clock buffer, bias, reset driver, clamps)
+     - 1.10
+     - 0.21
+   * - factor of pair A
+     - 2.44
+     - 2.48
+   * - factor of pair B
+     - 1.42
+     - 1.44
+
+The factors did not move with the timing work, although the gap at typ is now 2.7 ps, where the review's estimate expected about 1.5 and 0.5. Their cause on the extracted core was not traced. The followers now give as much as pair A, although eight 2.6 mV draws a side average to about 1.3 mV of differential Vbe. Their share was not traced further. A likely path is the mismatch of the followers' junction capacitance on the integration nodes, which turns the large common-mode swing of each window into a differential one. The next steps on the offset are these two causes.
 
 Crossed corners
 ---------------

@@ -137,7 +137,7 @@ The first transistor-level cut was reviewed from its netlists and waveforms, wit
      - Offset sigma 7.74 mV. Pair A's offset is multiplied by 2.41 and pair B's by 1.36 on the way to the input, because the offset current times the on-resistance of the slow release is held and then integrated, and the across switch opens before the node switches.
      - serious
      - Eight separate gm instances a side in each pair, each quad device as two instances, eight separate followers a side, and the release held 3 to 7 ps before quad B off by the gap row. The node and across switches still share one gate.
-     - row offset, 30 fixed-seed samples, and the contributors measured again (design notes)
+     - row offset_drawn, which stands in for row offset because the extracted netlist merges the separately drawn bipolar devices, over 30 fixed-seed samples; the contributors and both factors measured again on the extracted core (design notes, Offset on the extracted core)
    * - C4
      - The sfdr runs at slow_cold and fast_hot find no operating point in the iref reference diodes, so two corners of the row are void.
      - serious

@@ -12,6 +12,8 @@ VIEWS = {
     "schematic": "the schematic",
     "extracted": "the extracted layout",
     "extracted_core": "the extracted core, with the other blocks as schematics",
+    "drawn_core": "the extracted core with its merged bipolar devices split into the drawn ones, "
+                  "with the other blocks as schematics",
     "model": "the model",
 }
 

@@ -83,10 +83,11 @@ Every figure below comes from the sign-off run `signoff run signoff/holdwin.toml
 
 | row | result |
 |---|---|
-| offset (sigma at most 5 mV) | 16.2 mV over the 30 fixed-seed samples at typ, extracted core; missed |
+| offset (sigma at most 5 mV) | 16.2 mV over the 30 fixed-seed samples at typ, extracted core; pending with a 'tool:' reason, since the extracted netlist merges the separately drawn bipolar devices and so draws their mismatch once for each merged device |
+| offset_drawn (sigma at most 5 mV), the project's row that stands in | 6.70 mV over the same 30 samples, extracted core with its merged bipolar devices split into the drawn ones; missed |
 | model_agreement (at most 0.5 dB) | no model yet; pending |
 
-The binding rows sfdr, noise, droop, hold and offset, and the project's row gap, are missed on the extracted core and stand in `signoff/pending` with their best figures. In the schematic runs of the timing work, which the design notes record, hold, droop and gap were met at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps). The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes before the quads turn back on, and the later release pulls the gap under 3 ps at typ and slow_cold. The attempts on each row are in the design notes.
+The binding rows sfdr, noise, droop, hold and offset, and the project's rows gap and offset_drawn, are missed on the extracted core and stand in `signoff/pending` with their best figures. In the schematic runs of the timing work, which the design notes record, hold, droop and gap were met at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps). The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes before the quads turn back on, and the later release pulls the gap under 3 ps at typ and slow_cold. The attempts on each row are in the design notes.
 
 The core configuration `signoff/core.toml` ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's deck, an LVS match, capacitance extraction, and its own row on the core alone, the held-value gain with the window and reset driven from bench sources (limits 0.45 to 1.5). Its planted fault, ib_p and ib_n swapped at quad B's emitters, is caught by LVS.
 
@@ -109,7 +110,8 @@ python3 -m pip install numpy scipy matplotlib pytest klayout && make test
 |---|---|
 | `make typ` | channel and bandwidth benches at typ on the extracted core through `signoff sim`, then `doc/window_response.png` from that run |
 | `make corners` | every bench at every corner; `CORNER=slow TEMP=85` narrows it |
-| `make mc` | the offset bench with its 30 fixed-seed mismatch samples |
+| `make mc` | the offset benches offset and offset_drawn with their 30 fixed-seed mismatch samples |
+| `make offset-contributors` | after `make mc`, each device group's share of the offset and the factors of the gm pairs, from ten of its samples |
 | `make test` | the tests of the measurement and layout scripts |
 | `make netlist` | xschem netlists of the leaf cells, and the core's netlist over gm, switch and integrator, in build/netlist |
 | `make gds` | the drawn core, build/gds/core.gds, from `layout/core.tcl` |
