@@ -20,13 +20,12 @@ import drawn_devices  # noqa: E402
 import offset  # noqa: E402
 import waveforms  # noqa: E402
 from drawn_devices import NetlistError  # noqa: E402
+from offset_drawn import SKIP, STEP_NS  # noqa: E402
 
 KIT_MODELS = ("npn13g2", "npn13g2v", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
               "rsil", "rhigh", "rppd", "cap_cmim")
 GROUPS = ("gm pair A", "gm pair B", "quads", "followers and tails", "reset switches",
           "gm resistors", "cap_cmim", "rest")
-STEP_NS = 1.5
-SKIP = 2
 
 
 def core_group(nodes, model):
