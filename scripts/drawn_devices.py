@@ -31,6 +31,19 @@ def logical_lines(text):
     return lines
 
 
+def cell_lines(netlist, cell):
+    """Each logical line with its lower-case first word, and whether it lies inside the named subcircuit."""
+    inside = False
+    for line in logical_lines(netlist):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        yield line, keyword, inside
+
+
 def split_instance(line):
     """Name, nodes, model and parameters of a subcircuit instance line."""
     fields = line.split()
@@ -104,15 +117,8 @@ def schematic_bipolars(text, cell):
 def split_merged(netlist, schematic, cell="core"):
     drawn = schematic_bipolars(schematic, cell)
     output = []
-    inside = False
     split = 0
-    for line in logical_lines(netlist):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            inside = True
-        elif keyword == ".ends":
-            inside = False
+    for line, keyword, inside in cell_lines(netlist, cell):
         if not (inside and keyword.startswith("x")):
             output.append(line)
             continue

@@ -6,9 +6,7 @@ the kit's mismatch switched off (mm_ok=0) on every device outside one group,
 on the core with its merged bipolar devices split back into the drawn ones.
 """
 import argparse
-import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,10 +15,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import drawn_devices  # noqa: E402
-import offset  # noqa: E402
+import offset_drawn  # noqa: E402
 import waveforms  # noqa: E402
 from drawn_devices import NetlistError  # noqa: E402
-from offset_drawn import SKIP, STEP_NS  # noqa: E402
 
 KIT_MODELS = ("npn13g2", "npn13g2v", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
               "rsil", "rhigh", "rppd", "cap_cmim")
@@ -50,15 +47,8 @@ def core_group(nodes, model):
 def with_mismatch_only(netlist, group, cell="core"):
     """The netlist with mm_ok=0 on every kit device outside `group`."""
     output = []
-    inside = False
     kept = 0
-    for line in drawn_devices.logical_lines(netlist):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-        elif keyword == ".ends":
-            inside = False
+    for line, keyword, inside in drawn_devices.cell_lines(netlist, cell):
         if keyword.startswith("x"):
             _, nodes, model, parameters = drawn_devices.split_instance(line)
             if model in KIT_MODELS and "mm_ok" not in parameters:
@@ -79,19 +69,11 @@ def with_pair_shift(netlist, pair, shift_v, cell="core"):
     collector = {"A": "ia_", "B": "ib_"}[pair]
     node = f"inp_shift_{pair.lower()}"
     output = []
-    inside = False
     moved = 0
-    for line in drawn_devices.logical_lines(netlist):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            output.append(line)
-            if inside:
-                output.append(f"vshift_{pair.lower()} {node} inp dc {shift_v}")
+    for line, keyword, inside in drawn_devices.cell_lines(netlist, cell):
+        if keyword == ".subckt" and inside:
+            output += [line, f"vshift_{pair.lower()} {node} inp dc {shift_v}"]
             continue
-        if keyword == ".ends":
-            inside = False
         if inside and keyword.startswith("x"):
             name, nodes, model, _ = drawn_devices.split_instance(line)
             if model == "npn13g2" and nodes[1] == "inp" and nodes[0].startswith(collector):
@@ -109,13 +91,7 @@ def run_case(sample, folder, netlist, home):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(sample / "run.sp", folder / "run.sp")
     (folder / "cells.spice").write_text(netlist)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env={**os.environ, "HOME": str(home)})
-    if result.returncode != 0:
-        raise waveforms.MeasurementError(f"{folder}: ngspice exited with {result.returncode}")
-    plot = waveforms.read_raw(folder / "offset.raw")
-    return offset.offset_figures(plot, SKIP, STEP_NS * 1e-9)["offset_mv"]
+    return offset_drawn.simulate(folder, home)["offset_mv"]
 
 
 def samples_of(runs):

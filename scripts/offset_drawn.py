@@ -45,6 +45,16 @@ def deck(bench, header, netlist):
                       *lines[1:]]) + "\n"
 
 
+def simulate(folder, home):
+    """Runs the deck run.sp of the folder and measures the offset from the raw file it writes."""
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env={**os.environ, "HOME": str(home)})
+    if result.returncode != 0:
+        raise waveforms.MeasurementError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    return offset.offset_figures(waveforms.read_raw(folder / "offset.raw"), SKIP, STEP_NS * 1e-9)
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -54,15 +64,7 @@ def main():
         (folder / "drawn.spice").write_text(drawn)
         (folder / ".spiceinit").write_text(spiceinit(environment("PDK_ROOT"), ROOT))
         (folder / "run.sp").write_text(deck(BENCH.read_text(), header, folder / "drawn.spice"))
-
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env={**os.environ, "HOME": str(folder)})
-        if result.returncode != 0:
-            raise waveforms.MeasurementError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-
-        plot = waveforms.read_raw(folder / "offset.raw")
-        waveforms.emit("drawn_core", offset.offset_figures(plot, SKIP, STEP_NS * 1e-9))
+        waveforms.emit("drawn_core", simulate(folder, folder))
     except (OSError, NetlistError, waveforms.MeasurementError) as error:
         sys.exit(f"offset_drawn: {error}")
 
