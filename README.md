@@ -118,4 +118,4 @@ python3 -m pip install numpy scipy matplotlib pytest klayout && make test
 | `make layout` | the drawn core, its picture, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core bench) |
 | `make model`, `make datasheet`, `make linearity-long` | not built yet; each stands as its own key in `signoff/pending` |
 
-CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists and the drawn core, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The run of `.ci/run` on a fresh clone that the results above come from took 856 s of wall time on 8 cores. It ended SIGNOFF PASS for the core configuration, and for holdwin.toml every failed row stands in `signoff/pending`, with both planted faults caught.
+CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists and the drawn core, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The run of `.ci/run` on a fresh clone that the results above come from took 917 s of wall time on 8 cores. It ended SIGNOFF PASS for the core configuration, and for holdwin.toml every failed row stands in `signoff/pending`, with both planted faults caught.
