@@ -11,7 +11,7 @@ TEMP ?=
 corner_temp = $(if $(filter typ,$(1)),27,$(if $(findstring cold,$(1)),0,85))
 SELECTED := $(foreach c,$(CORNERS),$(if $(and $(if $(CORNER),$(findstring $(CORNER),$(c)),x),$(if $(TEMP),$(filter $(TEMP),$(call corner_temp,$(c))),x)),$(c)))
 
-.PHONY: all netlist gds typ corners mc offset-contributors test layout model datasheet linearity-long clean
+.PHONY: all netlist gds typ corners mc offset-contributors test layout model model-parameters model-check datasheet linearity-long clean
 
 all: netlist
 
@@ -69,9 +69,47 @@ doc/core_layout.png: build/gds/core.gds scripts/plot_layout.py
 layout: build/netlist/core.spice build/gds/core.gds doc/core_layout.png
 	signoff run signoff/core.toml
 
-model datasheet linearity-long:
-	@echo "make $@ is not built yet; it stands as the key $@ in signoff/pending"
-	@exit 1
+# the model runs on one simulation thread; the C++ is built at -O2, which halves the run time of
+# Verilator's default -Os, and --sched-zero-delay keeps the zero low phase of a 1 fs input step
+MODEL_BINARY := build/model/Vholdwin_harness
+
+$(MODEL_BINARY): $(wildcard model/*.sv)
+	@mkdir -p build/model
+	verilator --binary --timing -Wall --sched-zero-delay -CFLAGS -O2 \
+		--top-module harness --prefix Vholdwin_harness --Mdir build/model $^
+
+.PHONY: model-binary
+model-binary: $(MODEL_BINARY)
+
+MODEL_PARAMETERS := $(CORNERS:%=model/parameters/%.params)
+
+# 10241 cycles in 8192 periods, the coherent tone nearest 5 GHz
+model: model-binary
+	python3 scripts/model_run.py --parameters model/parameters/typ.params --frequency 5.00048828125e9 --periods 8192
+
+# the model bench's own fit at every corner, kept as the parameters that the model ships with; a
+# corner whose bench misses a row still gives its fit, and one that gives none stops the copy
+model-parameters: netlist build/gds/core.gds model-binary
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model_fit
+	@mkdir -p model/parameters
+	for corner in $(CORNERS); do \
+		cp build/model_fit/spec/model/$$corner/model.params model/parameters/$$corner.params || exit 1; \
+	done
+
+linearity-long: model-parameters
+	python3 scripts/linearity_long.py --parameters $(MODEL_PARAMETERS) \
+		--csv doc/linearity_long.csv --png doc/linearity_long.png
+
+# the model bench's fit at typ held to the parameter ranges over corners; a missed row of the
+# bench does not stop it, since only the fitted parameters are judged here
+model-check: netlist build/gds/core.gds model-binary
+	-signoff sim $(CONFIG) model --corner typ --out build/model_check
+	python3 scripts/model_ranges.py build/model_check/spec/model/typ/model.params $(MODEL_PARAMETERS)
+
+# from the last signoff run of both configurations and the long linearity record
+datasheet:
+	python3 scripts/datasheet.py --holdwin-run build/signoff/holdwin --core-run build/signoff/core \
+		--linearity doc/linearity_long.csv --parameters model/parameters --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -934,3 +934,106 @@ The hold and window benches were run once, outside the sign-off, at four crossin
      - 8.14 and 41.8
 
 The window range holds at every crossing that ran. At slow and cold with the high supply ngspice again found no operating point (transient op failed, timestep too small), so the delay latch's cure does not reach that crossing. With slow transistors against fast passives the reset fails as it does at the slow corners, because the node switches are slow while the quads' common-mode current is high, and with fast transistors against slow passives the settling residue leaves the band. None of these was mended. They stand as the pending key crossed_corners.
+
+Behavioural model
+-----------------
+
+The model bench (`scripts/model_bench.py`, a command bench of `signoff/holdwin.toml`) fits the model's parameters at each corner from three runs of the channel on the extracted core, all trimmed to T_i = 20 ps. A staircase of thirteen input levels, one a period in an order where a level is not tied to the one before it, gives the gain, the cubic term and the residue of the previous held value by one least-squares fit, the droop over the 100 ps hold by a second, and the window shape. The window shape is the slope of the differential integration node voltage at each instant around the window, regressed on the input levels of all periods, so that the slope set by the input stays and the part that every level shares (the reset release, feedthrough) drops out. The noise is the noise bench's estimate from .noise, run again in the same folder. Two records of the channel at 6 GHz, one and a half times the sample rate, give the held-value gain that the model is compared with. Every held sample of such a tone has the sign of its period, so one record gives only one projection of the held phasor, and the second record is the first delayed by a quarter cycle.
+
+The table gives the figures of `make model-parameters`, which runs the model bench at the five corners with `signoff sim`. The gains and the noise come from the extracted core, and gain_6g_model and sndr_5g_db from the model with those parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - gain (staircase, V/V)
+     - 1.062
+     - 0.842
+     - 0.541
+     - 1.342
+     - 1.053
+   * - cubic (1/V^2)
+     - 1.19
+     - -0.44
+     - 0.91
+     - 2.51
+     - 1.19
+   * - residue
+     - 0.0013
+     - 0.155
+     - 0.257
+     - 0.0023
+     - 0.0008
+   * - window edge (ps)
+     - 12.9
+     - 15.5
+     - 21.3
+     - 11.9
+     - 12.2
+   * - held-value gain at 6 GHz, extracted core
+     - 1.020
+     - 0.917
+     - 0.726
+     - 1.243
+     - 1.006
+   * - held-value gain at 6 GHz, model
+     - 0.992
+     - 0.699
+     - 0.394
+     - 1.244
+     - 0.986
+   * - gain_6g_error_db
+     - 0.24
+     - 2.36
+     - 5.31
+     - 0.005
+     - 0.17
+   * - sndr_5g_db, model
+     - 42.7
+     - 43.4
+     - 37.1
+     - 37.8
+     - 42.2
+
+The first 6 GHz records started the second phase with a cosine, whose source sits at its peak when the operating point is found, so the coupling capacitors charged to that level and the pins carried about -0.14 V of offset for the whole record. The held samples then swung to nearly twice full scale on one side. The second record is now the first delayed by a quarter cycle, and both start at zero. The source parameter for that delay was first named delay, which ngspice's parameter parser does not accept, and it is now lag.
+
+Model agreement at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model_agreement is met at typ, fast_cold and fast_hot and missed at slow_cold (2.36 dB) and slow_hot (5.31 dB). At both slow corners the reset does not clear the integration nodes on the extracted core (see Open on the extracted core). The staircase then finds a residue of 0.155 and 0.257, and the model divides its 6 GHz gain by 1 + r, since the held values alternate in sign. The channel's own 6 GHz records hold far more than that. The incomplete reset depends on the pattern of the levels in a way that a linear memory does not describe. Three descriptions were fitted to the same staircase runs of `make model-parameters`, and each was checked by the alternating gain g / (1 + r) that it predicts, against the 6 GHz gain of the channel divided by the window's response at 6 GHz (0.95 at slow_cold and 0.94 at slow_hot) and by the cubic term's compression at the pins' amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - memory in the fit
+     - slow_cold, predicted gain factor
+     - slow_hot, predicted gain factor
+     - rms fit residual, slow_cold and slow_hot, mV
+   * - residue of the previous held value (the model as built)
+     - 0.73
+     - 0.43
+     - 1.1 and 1.0
+   * - residues of the two previous held values
+     - 0.75
+     - 0.44
+     - 0.43 and 0.88
+   * - the previous input in place of the previous held value
+     - 0.69
+     - 0.38
+     - 2.7 and 4.0
+   * - needed by the channel's 6 GHz records
+     - 0.96
+     - 0.79
+     -
+
+None of them comes near. The two alternating records also show that the channel does not clear the nodes in the same way for a sign change every period as for the staircase. The cure is in the circuit, with the reset gate's load that stands open under droop and hold. model_agreement stays in `signoff/pending` with its best figures, 2.36 dB at slow_cold and 5.31 dB at slow_hot.
+
+Planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A slip in a block that the model bench simulates moves the fitted parameters, but not model_agreement, because the model is fitted again from the same circuit. The fault therefore runs an own command, `make model-check`, which runs the model bench's fit at typ and holds each fitted parameter to its range over the five corners in `model/parameters`, widened by a tenth of the span on each side. The first slip tried was one cap_cmim unit a node left out of the drawn array. It raised the fitted gain at typ only from 1.062 to 1.192, inside the range of 0.54 to 1.34, because the three units are only about a third of each node's capacitance. The rest is the reset switches, the quad collectors, the follower bases and the clamp. The planted fault is now the degeneration resistors drawn 10.3 um long in place of 20.3 um.

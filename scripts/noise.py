@@ -150,26 +150,29 @@ def noise_figures(window_plot, gap_plot, hold_plot, timing, c_node_ff, temp_c):
     return figures
 
 
+def folder_figures(folder, skip, environment, log="run.log"):
+    """Noise figures from the raw files and the log that the noise bench leaves in its folder."""
+    scalars = waveforms.read_scalars(folder / log, SCALARS)
+    check_states(scalars)
+    timing = transient_figures(waveforms.read_raw(folder / "noise_tran.raw"), skip)
+    return noise_figures(waveforms.read_raw(folder / "noise_window.raw"),
+                         waveforms.read_raw(folder / "noise_gap.raw"),
+                         waveforms.read_raw(folder / "noise_hold.raw"),
+                         timing, scalars["c_node_ff"], temperature_c(folder / log, environment))
+
+
 def main():
     arguments = waveforms.parser("Input-referred noise estimate from .noise.")
     arguments.add_argument("--skip", type=int, default=2, help="settling periods to drop")
     options = arguments.parse_args()
 
-    folder = Path(options.dir)
-    scalars = waveforms.read_scalars(folder / "run.log", SCALARS)
-    check_states(scalars)
-    timing = transient_figures(waveforms.read_raw(folder / "noise_tran.raw"), options.skip)
-    figures = noise_figures(waveforms.read_raw(folder / "noise_window.raw"),
-                            waveforms.read_raw(folder / "noise_gap.raw"),
-                            waveforms.read_raw(folder / "noise_hold.raw"),
-                            timing, scalars["c_node_ff"],
-                            temperature_c(folder / "run.log", os.environ))
+    figures = folder_figures(Path(options.dir), options.skip, os.environ)
     notes = [
         "estimate from .noise, not a periodic noise analysis: gm, quads and source in the window "
         "and gap states weighted by sinc squared, reset kT/C, and the integrator and followers "
         "in the hold state, in quadrature, referred to the input by the held gains of the transient",
     ]
-    if timing["gap_ps"] < 0:
+    if figures["gap_ps"] < 0:
         notes.append("the reset is released after quad B turns off, so the gap state counts as zero")
     waveforms.emit(options.view, figures, notes=notes)
 
