@@ -1037,3 +1037,8 @@ Planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A slip in a block that the model bench simulates moves the fitted parameters, but not model_agreement, because the model is fitted again from the same circuit. The fault therefore runs an own command, `make model-check`, which runs the model bench's fit at typ and holds each fitted parameter to its range over the five corners in `model/parameters`, widened by a tenth of the span on each side. The first slip tried was one cap_cmim unit a node left out of the drawn array. It raised the fitted gain at typ only from 1.062 to 1.192, inside the range of 0.54 to 1.34, because the three units are only about a third of each node's capacitance. The rest is the reset switches, the quad collectors, the follower bases and the clamp. The planted fault is now the degeneration resistors drawn 10.3 um long in place of 20.3 um.
+
+Held-value gain against frequency at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet's plot of the held-value gain at every corner, from the bandwidth bench of the sign-off run, shows that at slow_cold and slow_hot the gain does not follow the window's sinc. It swings from about +5 dB at 4.75 GHz to about -5 dB at 10.25 GHz at slow_hot, and from +3 to -3.7 dB at slow_cold. Each frequency of that bench is a record of eight held samples after two settling periods, and with the reset not clearing the nodes every held sample carries part of the ones before it, so the fitted amplitude depends on how the tone falls against the sample rate. The bandwidth row reads 9.02 and 9.06 GHz there, the first -1 dB crossing of that curve, and is met by the bench's definition, but the figure does not describe a window response at those corners. It follows the reset, like hold, droop and model_agreement.

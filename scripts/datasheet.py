@@ -645,7 +645,7 @@ class Data:
     sweeps: dict
     bandwidth_logs: dict
     responses: dict
-    power_logs: dict
+    power_log: Log
     model_logs: dict
     parameters: dict
     parameter_changes: dict
@@ -685,7 +685,9 @@ def gather(options):
     # figures outside the rows
     window_logs = corner_logs("window", WINDOW_FIGURES)
     bandwidth_logs = corner_logs("bandwidth", BANDWIDTH_FIGURES)
-    power_logs = corner_logs("power", [name for _, name in POWER_BLOCKS] + [POWER_TOTAL])
+    power_log = bench_log(holdwin, holdwin_config, "power", TYPICAL)
+    for name in [name for _, name in POWER_BLOCKS] + [POWER_TOTAL]:
+        power_log.value(name)
     model_logs = corner_logs("model", AGREEMENT_FIGURES)
     sweeps = {corner: read_sweep(holdwin.folder / "spec" / "window" / corner / "window_sweep.csv")
               for corner in corners}
@@ -746,7 +748,7 @@ def gather(options):
 
     return Data(holdwin=holdwin, core=core, holdwin_config=holdwin_config, core_config=core_config, rows=rows,
                 core_rows=core_rows, pending=pending, corners=corners, window_logs=window_logs, sweeps=sweeps,
-                bandwidth_logs=bandwidth_logs, responses=responses, power_logs=power_logs, model_logs=model_logs,
+                bandwidth_logs=bandwidth_logs, responses=responses, power_log=power_log, model_logs=model_logs,
                 parameters=parameters, parameter_changes=parameter_changes, linearity=linearity,
                 linearity_commit=linearity_commit, linearity_png=linearity_png, spectrum=spectrum,
                 sfdr_settings=settings, hold_plot=hold_plot, hold_events=hold_events, hold_ps=hold_ps,
@@ -911,17 +913,14 @@ def window_table(data):
 
 
 def power_sections(data):
-    log = data.power_logs[TYPICAL]
+    log = data.power_log
     entries = [[block, number(log.value(name))] for block, name in POWER_BLOCKS]
     entries.append(["total", number(log.value(POWER_TOTAL))])
-    text = (f"The power bench of the sign-off run measures the supply power of each block at every corner on "
-            f"the {view_of(log, data.holdwin_config, 'power')}. The table gives the "
-            f"blocks at {TYPICAL}. delay_a and delay_b are the two instances of the delay cell, and the core is "
-            "gm, switch and integrator.")
-    blocks = table(["block", f"power at {TYPICAL} (mW)"], entries)
-    corners = table(["corner", *data.corners],
-                    [["total power (mW)", *[number(data.power_logs[c].value(POWER_TOTAL)) for c in data.corners]]])
-    return text, blocks, corners
+    text = (f"The power bench of the sign-off run measures the supply power of each block at {TYPICAL} on "
+            f"the {view_of(log, data.holdwin_config, 'power')}, with every block on its own supply branch. "
+            "delay_a and delay_b are the two instances of the delay cell, and the core is gm, switch and "
+            "integrator. The total leaves out the reference currents into iref and itune.")
+    return text, table(["block", f"power at {TYPICAL} (mW)"], entries)
 
 
 def model_sections(data):
@@ -978,6 +977,17 @@ def linearity_sections(data):
             "full-scale tones, with the order of the largest spur where it is a harmonic of the tone. "
             "Tones above 2 GHz fold into the first Nyquist zone.")
 
+    # the model's distortion against the transistors' at the sfdr bench's tone
+    bench = next((row for row in data.rows if row.figure == "sfdr.sfdr_dbc" and TYPICAL in row.values), None)
+    typical = [case for case in full if case["corner"] == TYPICAL and case["status"] == "ok"]
+    if bench and typical:
+        nearest = min(typical, key=lambda case: abs(case["frequency_ghz"] - data.sfdr_settings["freq"] / 1e9))
+        text += (" The model's distortion is its cubic term alone, fitted on a staircase of levels, so it leaves "
+                 f"out the higher orders of the transistors. At {TYPICAL} and {nearest['frequency_ghz']:g} GHz the "
+                 f"model gives an SFDR of {number(nearest['sfdr_dbc'])} dBc, where the sfdr bench gives "
+                 f"{number(bench.values[TYPICAL])} dBc on the extracted core at "
+                 f"{data.sfdr_settings['freq'] / 1e9:g} GHz.")
+
     def cell(corner, frequency):
         found = [case for case in full if case["corner"] == corner and case["frequency_ghz"] == frequency]
         if not found:
@@ -1031,6 +1041,14 @@ def new_axes():
     return figure, axes
 
 
+def finish(axes, xlabel, ylabel, title, legend=None):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, **(legend or {}))
+    axes.set_title(title, fontsize=9)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -1052,12 +1070,9 @@ def plot_window_response_typ(data, path):
     axes.axhline(-1, color="grey", linewidth=0.8)
     axes.set_xlim(0, top)
     axes.set_ylim(min(-4.0, float(np.min(relative)) - 0.5), 0.5)
-    axes.set_xlabel("input frequency (GHz)")
-    axes.set_ylabel("gain re 0.75 GHz (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"Window response at {TYPICAL}, {data.holdwin.name} sign-off, bandwidth bench, "
-                   "extracted core", fontsize=9)
+    finish(axes, "input frequency (GHz)", "gain re 0.75 GHz (dB)",
+           f"Window response at {TYPICAL}, {data.holdwin.name} sign-off, bandwidth bench, extracted core",
+           legend=dict(loc="lower left"))
     save(figure, path)
 
 
@@ -1067,12 +1082,8 @@ def plot_gain_corners(data, path):
         frequency, relative = data.responses[corner]
         axes.plot(frequency, relative, "o-", markersize=3, label=corner)
     axes.axhline(-1, color="grey", linewidth=0.8)
-    axes.set_xlabel("input frequency (GHz)")
-    axes.set_ylabel("gain re 0.75 GHz (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title(f"Held-value gain, {data.holdwin.name} sign-off, bandwidth bench, extracted core",
-                   fontsize=9)
+    finish(axes, "input frequency (GHz)", "gain re 0.75 GHz (dB)",
+           f"Held-value gain, {data.holdwin.name} sign-off, bandwidth bench, extracted core")
     save(figure, path)
 
 
@@ -1084,12 +1095,10 @@ def plot_spectrum(data, path):
     axes.axhline(-figures["sfdr_dbc"], color="C3", linewidth=0.8, linestyle="--",
                  label=f"SFDR {figures['sfdr_dbc']:.1f} dBc, SNDR {figures['sndr_db']:.1f} dB")
     axes.set_ylim(max(-100.0, float(np.min(relative[1:])) - 5), 5)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("power (dBc)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(f"{data.sfdr_settings['count']} held samples of {data.sfdr_settings['freq'] / 1e9:g} GHz "
-                   f"at {TYPICAL}, {data.holdwin.name} sign-off, sfdr bench, extracted core", fontsize=9)
+    finish(axes, "frequency (GHz)", "power (dBc)",
+           f"{data.sfdr_settings['count']} held samples of {data.sfdr_settings['freq'] / 1e9:g} GHz "
+           f"at {TYPICAL}, {data.holdwin.name} sign-off, sfdr bench, extracted core",
+           legend=dict(loc="upper right"))
     save(figure, path)
 
 
@@ -1111,12 +1120,9 @@ def plot_hold_period(data, path):
     for name, begin, end, colour in spans:
         axes.axvspan((begin - origin) * 1e12, (end - origin) * 1e12, color=colour, alpha=0.25, label=name)
     axes.plot(time, plot.vector("out")[inside] * 1e3, color="C0", label="out")
-    axes.set_xlabel("time after quad B off (ps)")
-    axes.set_ylabel("held output (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=5, loc="lower center")
-    axes.set_title(f"Held output at {TYPICAL}, {data.holdwin.name} sign-off, hold bench, extracted core",
-                   fontsize=9)
+    finish(axes, "time after quad B off (ps)", "held output (mV)",
+           f"Held output at {TYPICAL}, {data.holdwin.name} sign-off, hold bench, extracted core",
+           legend=dict(ncol=5, loc="lower center"))
     save(figure, path)
 
 
@@ -1126,12 +1132,9 @@ def plot_offsets(data, path):
     axes.hist(offsets, bins=max(5, len(offsets) // 3), color="C0", alpha=0.8)
     axes.axvline(offsets.mean(), color="C3", linewidth=1,
                  label=f"mean {offsets.mean():.2f} mV, sigma {np.std(offsets, ddof=1):.2f} mV")
-    axes.set_xlabel("input-referred offset (mV)")
-    axes.set_ylabel("samples")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title(f"{data.offset_row} at {TYPICAL}, {len(offsets)} fixed-seed samples, {data.holdwin.name} "
-                   "sign-off, extracted core", fontsize=9)
+    finish(axes, "input-referred offset (mV)", "samples",
+           f"{data.offset_row} at {TYPICAL}, {len(offsets)} fixed-seed samples, {data.holdwin.name} "
+           "sign-off, extracted core")
     save(figure, path)
 
 
@@ -1142,12 +1145,8 @@ def plot_window_tuning(data, path):
         axes.plot(itune, ti, "o-", markersize=3, label=corner)
     for level in (15, 20, 30):
         axes.axhline(level, color="grey", linewidth=0.8, linestyle=":" if level != 20 else "--")
-    axes.set_xlabel("itune (uA)")
-    axes.set_ylabel("T_i (ps)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title(f"Window against itune, {data.holdwin.name} sign-off, window bench, extracted core",
-                   fontsize=9)
+    finish(axes, "itune (uA)", "T_i (ps)",
+           f"Window against itune, {data.holdwin.name} sign-off, window bench, extracted core")
     save(figure, path)
 
 
@@ -1220,7 +1219,7 @@ def render(data, output):
     figures["core_layout"] = figure_markdown(
         index + 2, link(CORE_LAYOUT, folder), "The drawn core (gm, switch and integrator), from its layout.")
 
-    power_text, power_table, power_corners = power_sections(data)
+    power_text, power_table = power_sections(data)
     model_text, model_table, agreement_text, agreement_table = model_sections(data)
     linearity_text, linearity_table, linearity_notes = linearity_sections(data)
     core_corners = [corner["name"] for corner in data.core_config.corners]
@@ -1244,7 +1243,6 @@ def render(data, output):
         "window_table": window_table(data),
         "power_text": power_text,
         "power_table": power_table,
-        "power_corners_table": power_corners,
         "model_text": model_text,
         "model_table": model_table,
         "agreement_text": agreement_text,

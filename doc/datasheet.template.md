@@ -99,8 +99,6 @@ $power_text
 
 $power_table
 
-$power_corners_table
-
 ## Behavioural model
 
 $model_text
