@@ -150,4 +150,4 @@ python3 -m pip install numpy scipy matplotlib pytest klayout && make test
 | `make linearity-long` | the model's fit at every corner, then long records on the model, `doc/linearity_long.csv` and `doc/linearity_long.png` |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run` of both configurations and the long linearity record |
 
-CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists, the drawn core and the model, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The run of `.ci/run` on a fresh clone that the results above come from took 917 s of wall time on 8 cores. It ended SIGNOFF PASS for the core configuration, and for holdwin.toml every failed row stands in `signoff/pending`, with both planted faults caught.
+CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists, the drawn core and the model, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The run of `.ci/run` on a fresh clone that the results above come from took 1370 s of wall time on 8 cores, on commit 029fe6a. It ended SIGNOFF PASS for the core configuration, with its planted layout fault caught by LVS, and SIGNOFF OPEN for holdwin.toml, where every failed row stands in `signoff/pending` and both planted faults are caught: a low-voltage follower device by the vce row, and degeneration resistors drawn 10.3 um long by `make model-check`, which finds the fitted gain (1.44) and cubic term (3.11) at typ outside their ranges over corners. The datasheet was generated from a `signoff run` of both configurations in the working tree of the same commit, whose figures equal those of the CI run.
