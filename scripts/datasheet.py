@@ -7,7 +7,6 @@ import os
 import re
 import shlex
 import string
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -20,6 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_ranges  # noqa: E402
 import model_run  # noqa: E402
 import plot_window_response  # noqa: E402
 import sfdr  # noqa: E402
@@ -504,7 +504,7 @@ def read_parameters(path):
     window = values["window"]
     if np.max(window) <= 0:
         raise MeasurementError(f"{path}: the window is nowhere positive")
-    values["window_width_ps"] = float(np.trapezoid(window, dx=values["window_step_ps"]) / np.max(window))
+    values["window_width_ps"] = model_ranges.window_width_ps(values)
     return values
 
 
@@ -597,27 +597,12 @@ def changes_table(text):
     return "\n".join(rows)
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        # no optional locks, so that reading the state never rewrites the index
-        changes = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasurementError(f"git could not name the commit of {ROOT}: {error}") from None
-    return head + ("-dirty" if changes else "")
-
-
 # waveforms at typ
 
 def held_spectrum(plot, frequency, rate, count, skip):
     periods = waveforms.find_periods(plot, skip, minimum=count)[:count]
     held = waveforms.held_samples(plot, periods)
-    power = np.abs(np.fft.rfft(held)) ** 2
-    power[1:] *= 2
-    if count % 2 == 0:
-        power[-1] /= 2
+    power = sfdr.one_sided_power(held)
     fundamental = round(frequency / rate * count)
     relative = 10 * np.log10(np.maximum(power, 1e-30) / power[fundamental])
     return np.arange(len(power)) * rate / count, relative, sfdr.spectrum_figures(held, frequency, rate)
@@ -752,7 +737,7 @@ def gather(options):
                 parameters=parameters, parameter_changes=parameter_changes, linearity=linearity,
                 linearity_commit=linearity_commit, linearity_png=linearity_png, spectrum=spectrum,
                 sfdr_settings=settings, hold_plot=hold_plot, hold_events=hold_events, hold_ps=hold_ps,
-                offsets=offsets, offset_row=offset_row.name, readme=readme, commit=commit())
+                offsets=offsets, offset_row=offset_row.name, readme=readme, commit=waveforms.revision(ROOT))
 
 
 # tables

@@ -3,7 +3,6 @@ import argparse
 import csv
 import math
 import shlex
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import model_run  # noqa: E402
 import spectrum  # noqa: E402
+import waveforms  # noqa: E402
 from waveforms import MeasurementError, run  # noqa: E402
 
 TONES_GHZ = (0.1, 0.5, 1.0, 1.5, 1.9375, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0)
@@ -86,14 +86,9 @@ def measure(case, samples):
 
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=model_run.ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        # no optional locks, so that reading the state never rewrites the index
-        changes = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain"], cwd=model_run.ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
+        return waveforms.revision(model_run.ROOT)
+    except MeasurementError:
         return "unknown"
-    return head + ("-dirty" if changes else "")
 
 
 def command_line():

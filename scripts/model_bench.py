@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 import command_bench  # noqa: E402
 import model_run  # noqa: E402
 import noise  # noqa: E402
-import sfdr  # noqa: E402
+import spectrum  # noqa: E402
 import waveforms  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
@@ -139,7 +139,6 @@ def block_fit(plot, skip=BLOCK_SKIP):
         "window": weight / np.max(weight),
         "window_ti_ps": window * 1e12,
         "window_edge_ps": trailing_edge(grid, weight, WINDOW_LEAD + window / 2) * 1e12,
-        "levels": len(held),
     })
     return fit
 
@@ -199,19 +198,11 @@ def droop_percent(fit):
 
 # model records
 
-def model_tone_gain(parameters, amplitude, folder):
-    held = [model_run.run(parameters, MODEL_TONE_PERIODS, skip=MODEL_SKIP, noise=False,
-                          tones=[(TONE_FREQUENCY, amplitude, phase)], folder=folder)
-            for phase in (0.0, 90.0)]
-    return model_run.quadrature_gain(held[0], held[1], amplitude)
-
-
 def model_sndr(parameters, folder):
     frequency = SNDR_CYCLES / SNDR_SAMPLES * RATE
     held = model_run.run(parameters, SNDR_SAMPLES, skip=SNDR_SKIP, seed=SEED, noise=True,
                          tones=[(frequency, FULL_SCALE / 2, 0.0)], folder=folder)
-    alias = (SNDR_CYCLES % SNDR_SAMPLES) / SNDR_SAMPLES * RATE
-    return frequency, sfdr.spectrum_figures(held, alias, RATE)
+    return frequency, spectrum.single_tone(held, frequency, RATE)
 
 
 # runs
@@ -247,8 +238,9 @@ def main():
                 f"fitted on {waveforms.VIEWS[options.source]}"]
     model_run.write_parameters(parameters, parameter_values(fit, estimate["noise_uvrms"], corner, options.source),
                                fit["window"], comments=comments)
-    model_gain = model_tone_gain(parameters, amplitude, folder)
-    frequency, spectrum = model_sndr(parameters, folder)
+    model_gain = model_run.tone_gain(parameters, TONE_FREQUENCY, amplitude, periods=MODEL_TONE_PERIODS,
+                                     skip=MODEL_SKIP, folder=folder)
+    frequency, figures = model_sndr(parameters, folder)
 
     waveforms.emit(options.source, {
         "gain_6g_channel": channel_gain,
@@ -265,8 +257,8 @@ def main():
               "shape), the noise estimate from .noise, and two 6 GHz records of the channel"])
     waveforms.emit("model", {
         "gain_6g_model": model_gain,
-        "sndr_5g_db": spectrum["sndr_db"],
-        "sfdr_5g_dbc": spectrum["sfdr_dbc"],
+        "sndr_5g_db": figures["sndr_db"],
+        "sfdr_5g_dbc": figures["sfdr_dbc"],
     }, notes=[f"parameters fitted above, {parameters.name}; the 5 GHz record is {SNDR_SAMPLES} samples "
               f"at {frequency / 1e9:.6g} GHz, full scale, with noise of seed {SEED}"])
     print("# the model's held-value gain at 6 GHz against the extracted core's")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-import sfdr
+import spectrum
 import waveforms
 from waveforms import MeasurementError
 
@@ -298,11 +298,7 @@ def main():
     frequency = cycles * rate / options.periods
     held = run(options.parameters, options.periods, options.skip, tones=[(frequency, options.amplitude, 0.0)],
                seed=options.seed, noise=not options.no_noise)
-
-    # the held values see the tone at its alias in the first Nyquist zone
-    alias = cycles % options.periods
-    alias = min(alias, options.periods - alias)
-    figures = sfdr.spectrum_figures(held, alias * rate / options.periods, rate)
+    figures = spectrum.single_tone(held, frequency, rate)
 
     print(f"# figures from the model, parameters {options.parameters} "
           f"(corner {values['corner']}, fitted on {values['source']})")

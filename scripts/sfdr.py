@@ -8,6 +8,15 @@ import waveforms
 from waveforms import MeasurementError
 
 
+def one_sided_power(held):
+    """Power in each bin from DC to Nyquist, the Nyquist bin counted once."""
+    power = np.abs(np.fft.rfft(held)) ** 2
+    power[1:] *= 2
+    if len(held) % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
 def spectrum_figures(held, frequency, rate):
     """SFDR and SNDR of coherently sampled held values, no window."""
     count = len(held)
@@ -17,11 +26,7 @@ def spectrum_figures(held, frequency, rate):
         raise MeasurementError(
             f"{frequency:.6g} Hz is not coherent with {count} samples at {rate:.6g} Hz")
 
-    # one-sided power, the Nyquist bin counted once
-    power = np.abs(np.fft.rfft(held)) ** 2
-    power[1:] *= 2
-    if count % 2 == 0:
-        power[-1] /= 2
+    power = one_sided_power(held)
     signal = power[fundamental]
     others = np.delete(power, [0, fundamental])
     if signal <= 0 or np.sum(others) <= 0:

@@ -60,16 +60,6 @@ def coherent_frequency(target, rate, count):
     return cycles * rate / count
 
 
-def one_sided_power(held):
-    """Power in each bin from DC to Nyquist, the Nyquist bin counted once, as sfdr.spectrum_figures has it."""
-    count = len(held)
-    power = np.abs(np.fft.rfft(held)) ** 2
-    power[1:] *= 2
-    if count % 2 == 0:
-        power[-1] /= 2
-    return power
-
-
 def largest_spur(power, tones):
     others = power.copy()
     others[[0, *tones]] = -np.inf
@@ -121,7 +111,7 @@ def single_tone(held, frequency, rate, full_scale=FULL_SCALE_V):
     # the sign-off sfdr row's definitions, at the folded frequency
     figures = sfdr.spectrum_figures(values, tone * rate / count, rate)
 
-    power = one_sided_power(values)
+    power = sfdr.one_sided_power(values)
     spur = largest_spur(power, [tone])
     harmonics = {folded_bin(order * cycles, count): order for order in range(2, HIGHEST_HARMONIC + 1)}
     peak = amplitude(power, tone, count)
@@ -149,7 +139,7 @@ def two_tone(held, frequencies, rate, full_scale=FULL_SCALE_V):
     if tones[0] == tones[1]:
         raise MeasurementError(f"{frequencies[0]:.9g} Hz and {frequencies[1]:.9g} Hz both fall in bin {tones[0]}")
 
-    power = one_sided_power(values)
+    power = sfdr.one_sided_power(values)
     tone_power = [power[tone] for tone in tones]
     reference = min(tone_power)
     others = np.delete(power, [0, *tones])

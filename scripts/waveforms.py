@@ -2,6 +2,7 @@ import argparse
 import os
 import math
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -382,6 +383,21 @@ def signed_ratio(amplitude_out, phase_out, amplitude_in, phase_in):
     """Amplitude ratio, negative when the output is closer to antiphase."""
     sign = 1.0 if math.cos(phase_out - phase_in) >= 0 else -1.0
     return sign * amplitude_out / amplitude_in
+
+
+# provenance
+
+def revision(root):
+    """The commit of a working tree, with -dirty when it has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        # no optional locks, so that reading the state never rewrites the index
+        changes = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasurementError(f"git could not name the commit of {root}: {error}") from None
+    return head + ("-dirty" if changes else "")
 
 
 # command line and output
