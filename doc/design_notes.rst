@@ -1042,3 +1042,8 @@ Held-value gain against frequency at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The datasheet's plot of the held-value gain at every corner, from the bandwidth bench of the sign-off run, shows that at slow_cold and slow_hot the gain does not follow the window's sinc. It swings from about +5 dB at 4.75 GHz to about -5 dB at 10.25 GHz at slow_hot, and from +3 to -3.7 dB at slow_cold. Each frequency of that bench is a record of eight held samples after two settling periods, and with the reset not clearing the nodes every held sample carries part of the ones before it, so the fitted amplitude depends on how the tone falls against the sample rate. The bandwidth row reads 9.02 and 9.06 GHz there, the first -1 dB crossing of that curve, and is met by the bench's definition, but the figure does not describe a window response at those corners. It follows the reset, like hold, droop and model_agreement.
+
+Power bench left out of the sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off run with the power bench did not run it, because signoff runs a bench only for the rows that use its figures, and no row used them. The datasheet generator then stopped on the missing log. The project's row power_blocks now holds the sum of the five blocks to the specification's 100 mW at typ, which makes the bench run there.
