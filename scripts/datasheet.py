@@ -139,6 +139,7 @@ class Config:
     benches: dict
     drawn: bool
     alone: bool
+    cells: tuple = ()
 
 
 def read_toml(path, what):
@@ -178,7 +179,8 @@ def read_config(path):
     drawn_cells = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
     drawn = bool(library.get("layout") or drawn_cells)
     alone = bool(library.get("layout")) or set(library.get("cells", [])) <= drawn_cells
-    return Config(path, path.stem, corners, specs, benches, drawn, drawn and alone)
+    cells = tuple(dict.fromkeys([*library.get("cells", []), *(cell["name"] for cell in data.get("cell", []))]))
+    return Config(path, path.stem, corners, specs, benches, drawn, drawn and alone, cells)
 
 
 def read_pending(path):
@@ -354,6 +356,8 @@ class Row:
     samples: int = 0
     statistic: str = ""
     judged_alone: str = ""
+    place: str = ""
+    cornerless: str = ""
     unmeasured: str = ""
     pending: str = ""
     report_text: str = ""
@@ -401,6 +405,32 @@ def same(a, b):
     return math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-9)
 
 
+# figures of a drawn cell that the layout checks report, CELL.NAME, where no bench has the cell's name
+LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
+
+
+def layout_figure(config, bench, figure):
+    return bench in config.cells and bench not in config.benches and figure in LAYOUT_FIGURES
+
+
+def build_layout_row(row, run, found):
+    """A row on the drawn layout, one value for every corner, checked against the report's figure."""
+    where = run.folder / "spec" / "values.csv"
+    if len(found) != 1:
+        raise MeasurementError(f"{where}: row {row.name} has {len(found)} values, a layout figure has one")
+    (place, value), = found.items()
+    reported = run.report.get("figures", {}).get(row.figure)
+    if not isinstance(reported, (int, float)) or not same(reported, value):
+        raise MeasurementError(f"{where}: row {row.name} reads {value:g}, {run.folder / 'report.json'} gives "
+                               f"{row.figure} as {reported}")
+    row.values = {place: value}
+    row.place = place
+    row.corners = []
+    row.view = "drawn layout"
+    check_against_report(row, run)
+    return row
+
+
 def build_row(spec, run, config, pending):
     corner_names = [corner["name"] for corner in config.corners]
     row = Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
@@ -411,7 +441,8 @@ def build_row(spec, run, config, pending):
     row.report_text = item["text"] if item else ""
     where = run.folder / "spec" / "values.csv"
     bench, figure = row.figure.split(".", 1)
-    row.view = expected_view(config, bench)
+    row.view = "drawn layout" if layout_figure(config, bench, figure) else expected_view(config, bench)
+    row.cornerless = config.benches.get(bench, {}).get("no_corners", "")
     if "samples" in spec:
         row.samples = int(spec["samples"])
         row.statistic = spec.get("statistic", "sigma")
@@ -424,6 +455,8 @@ def build_row(spec, run, config, pending):
                                f"gives '{row.unit}'")
 
     found = run.values[row.name]
+    if layout_figure(config, bench, figure):
+        return build_layout_row(row, run, found)
     if row.samples:
         corners = {place.split(",")[0].strip(): value for place, value in found.items()}
         for corner, value in corners.items():
@@ -763,9 +796,10 @@ def kind_text(row):
 def row_cells(row, corners):
     cells = []
     for corner in corners:
-        if corner in row.values:
-            text = number(row.values[corner])
-            cells.append(text if margin(row.values[corner], row.low, row.high) >= 0 else f"**{text}**")
+        value = row.values[row.place] if row.place else row.values.get(corner)
+        if value is not None:
+            text = number(value)
+            cells.append(text if margin(value, row.low, row.high) >= 0 else f"**{text}**")
         elif not row.measured:
             cells.append("not measured")
         else:
@@ -815,6 +849,19 @@ def summary(rows):
 
 def notes(rows):
     paragraphs = []
+    layout = [row.name for row in rows if row.place]
+    if layout:
+        paragraphs.append(f"The {names_list(layout)} {'row is' if len(layout) == 1 else 'rows are'} judged on the "
+                          "drawn layout, the same at every corner.")
+    reasons = {}
+    for row in rows:
+        if row.cornerless:
+            reasons.setdefault((row.figure.split(".")[0], row.cornerless), []).append(row.name)
+    for (bench, reason), names in reasons.items():
+        one = len(names) == 1
+        paragraphs.append(f"The {names_list(names)} {'row comes' if one else 'rows come'} from the {bench} bench, "
+                          f"on which no corner bears ({reason}), so {'its value is' if one else 'their values are'} "
+                          "the same at every corner.")
     for row in rows:
         if row.judged_alone:
             if row.samples:

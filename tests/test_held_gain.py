@@ -8,14 +8,14 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
 
 import synthetic  # noqa: E402
-import core_gain  # noqa: E402
+import held_gain  # noqa: E402
 import waveforms  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
 PS = 1e-12
 
 
-def core_plot(gain=0.7, offset=0.0, count=8, levels=None, settle_error=0.0, swap=False):
+def gain_plot(gain=0.7, offset=0.0, count=8, levels=None, settle_error=0.0, swap=False):
     """Input alternating +-150 mV per period; out jumps to gain times the window input at quad A off."""
     levels = levels or [0.15 if k % 2 == 0 else -0.15 for k in range(count)]
     events = synthetic.event_table(count)
@@ -40,30 +40,30 @@ def core_plot(gain=0.7, offset=0.0, count=8, levels=None, settle_error=0.0, swap
 
 
 def test_known_gain():
-    figures = core_gain.core_figures(core_plot(gain=0.7), skip=1)
+    figures = held_gain.gain_figures(gain_plot(gain=0.7), skip=1)
     assert figures["gain"] == pytest.approx(0.7, rel=1e-6)
     assert figures["window_ps"] == pytest.approx(20.0, abs=0.05)
 
 
 @pytest.mark.parametrize("gain", [0.35, 1.4])
 def test_gain_scales_with_output(gain):
-    figures = core_gain.core_figures(core_plot(gain=gain), skip=1)
+    figures = held_gain.gain_figures(gain_plot(gain=gain), skip=1)
     assert figures["gain"] == pytest.approx(gain, rel=1e-6)
 
 
 def test_inverted_output_gives_negative_gain():
-    figures = core_gain.core_figures(core_plot(gain=-0.7), skip=1)
+    figures = held_gain.gain_figures(gain_plot(gain=-0.7), skip=1)
     assert figures["gain"] == pytest.approx(-0.7, rel=1e-6)
 
 
 def test_offset_cancels():
-    figures = core_gain.core_figures(core_plot(gain=0.7, offset=0.02), skip=1)
+    figures = held_gain.gain_figures(gain_plot(gain=0.7, offset=0.02), skip=1)
     assert figures["gain"] == pytest.approx(0.7, rel=1e-6)
 
 
 def test_sample_taken_at_end_of_settling():
     # an output still 10 mV off at quad A off has settled at the sampling instant
-    figures = core_gain.core_figures(core_plot(gain=0.7, settle_error=0.01), skip=1)
+    figures = held_gain.gain_figures(gain_plot(gain=0.7, settle_error=0.01), skip=1)
     assert figures["gain"] == pytest.approx(0.7, rel=1e-6)
 
 
@@ -71,57 +71,57 @@ def test_swapped_drives_fail():
     # with trka and trkb exchanged, the next quad A off after a quad B off comes only after
     # quad B has turned back on
     with pytest.raises(MeasurementError, match="quad A off"):
-        core_gain.core_figures(core_plot(swap=True), skip=1)
+        held_gain.gain_figures(gain_plot(swap=True), skip=1)
 
 
 def test_one_sided_input_fails():
     with pytest.raises(MeasurementError, match="both input levels"):
-        core_gain.core_figures(core_plot(levels=[0.15] * 8), skip=1)
+        held_gain.gain_figures(gain_plot(levels=[0.15] * 8), skip=1)
 
 
 def test_too_few_windows_fail():
     with pytest.raises(MeasurementError, match="windows after skipping"):
-        core_gain.core_figures(core_plot(), skip=6)
+        held_gain.gain_figures(gain_plot(), skip=6)
 
 
 def test_missing_vector_fails():
-    plot = core_plot()
+    plot = gain_plot()
     del plot.vectors["out"]
     with pytest.raises(MeasurementError, match="'out' is missing"):
-        core_gain.core_figures(plot, skip=1)
+        held_gain.gain_figures(plot, skip=1)
 
 
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not found"):
-        waveforms.read_raw(tmp_path / "core.raw")
+        waveforms.read_raw(tmp_path / "held_gain.raw")
 
 
 def test_garbled_raw_file_fails(tmp_path):
-    path = tmp_path / "core.raw"
-    path.write_text("Title: core\nNo. Variables: two\n")
+    path = tmp_path / "held_gain.raw"
+    path.write_text("Title: held_gain\nNo. Variables: two\n")
     with pytest.raises(MeasurementError):
         waveforms.read_raw(path)
 
 
 def test_view_of_extracted_run(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text("* The cells of bench core\n* core, extracted by Magic\n.subckt core inp inn\n.ends\n")
-    assert core_gain.netlist_view(path) == "extracted"
+    path.write_text("* The cells of bench held_gain\n* core, extracted by Magic\n.subckt core inp inn\n.ends\n")
+    assert held_gain.netlist_view(path) == "extracted"
 
 
 def test_view_of_schematic_run(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text("* The cells of bench core\n* core\n.subckt gm inp inn\n.ends\n.subckt core inp inn\n.ends\n")
-    assert core_gain.netlist_view(path) == "schematic"
+    path.write_text("* The cells of bench held_gain\n* core\n.subckt gm inp inn\n.ends\n.subckt core inp inn\n.ends\n")
+    assert held_gain.netlist_view(path) == "schematic"
 
 
 def test_view_needs_the_netlist(tmp_path):
     with pytest.raises(MeasurementError, match="not found"):
-        core_gain.netlist_view(tmp_path / "cells.spice")
+        held_gain.netlist_view(tmp_path / "cells.spice")
 
 
 def test_view_of_unknown_netlist_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text("* something else\n.subckt other a b\n.ends\n")
     with pytest.raises(MeasurementError, match="cannot tell"):
-        core_gain.netlist_view(path)
+        held_gain.netlist_view(path)

@@ -61,6 +61,6 @@ let out = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let trka = v(trka_p) - v(trka_n)
 let trkb = v(trkb_p) - v(trkb_n)
-write core.raw time out vin trka trkb
+write held_gain.raw time out vin trka trkb
 .endc
 .end

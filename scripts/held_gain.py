@@ -35,7 +35,7 @@ def windows(plot, skip):
     return np.array(pairs)
 
 
-def core_figures(plot, skip):
+def gain_figures(plot, skip):
     pairs = windows(plot, skip)
     time = plot.time
     held = waveforms.value_at(time, plot.vector("out"), pairs[:, 1] + HELD_DELAY)
@@ -63,14 +63,14 @@ def netlist_view(path):
 def main():
     arguments = waveforms.parser("Held-value gain of the core with bench-driven window and reset.")
     arguments.add_argument("--skip", type=int, default=0, help="settling periods to drop")
-    arguments.add_argument("--raw", default="core.raw")
+    arguments.add_argument("--raw", default="held_gain.raw")
     arguments.add_argument("--netlist", default="cells.spice", help="cells of the run, which tell the view")
     arguments.set_defaults(view=None)
     options = arguments.parse_args()
 
     view = options.view or netlist_view(Path(options.dir) / options.netlist)
     plot = waveforms.read_raw(Path(options.dir) / options.raw)
-    waveforms.emit(view, core_figures(plot, options.skip))
+    waveforms.emit(view, gain_figures(plot, options.skip))
 
 
 if __name__ == "__main__":

@@ -91,11 +91,24 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 The binding rows sfdr, noise, droop, hold, offset and model_agreement, and the project's rows gap and offset_drawn, are missed on the extracted core and stand in `signoff/pending` with their best figures. In the schematic runs of the timing work, which the design notes record, hold, droop and gap were met at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps). The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes before the quads turn back on, and the later release pulls the gap under 3 ps at typ and slow_cold. The attempts on each row are in the design notes. The same incomplete reset makes the held-value gain against frequency swing between about +5 and -5 dB at slow_cold and slow_hot, as the datasheet's plot of the gain at every corner shows, so the bandwidth figures there (9.02 and 9.06 GHz) are the first -1 dB crossing of that curve and do not describe a window response. It also sets the residue of the previous sample that the model bench fits there (15.5 and 25.7 %), and the model, which takes the residue as a linear memory of one period, misses the channel's 6 GHz gain by 2.36 and 5.31 dB. The model's SNDR at 5 GHz, a stretch row, falls short at slow_hot through the noise and at fast_cold through the cubic term.
 
-The core configuration `signoff/core.toml` ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's deck, an LVS match, capacitance extraction, and its own row on the core alone, the held-value gain with the window and reset driven from bench sources (limits 0.45 to 1.5). Its planted fault, ib_p and ib_n swapped at quad B's emitters, is caught by LVS.
+The core configuration `signoff/core.toml` ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's deck, an LVS match, capacitance extraction, and its own row on the core alone, held_gain, the held-value gain with the window and reset driven from bench sources (limits 0.45 to 1.5). Its planted fault, ib_p and ib_n swapped at quad B's emitters, is caught by LVS.
 
 | corner | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| core.gain, extracted core | 0.970 | 0.866 | 0.733 | 1.254 | 1.010 |
+| held_gain.gain, extracted core | 0.970 | 0.866 | 0.733 | 1.254 | 1.010 |
+
+The core configuration also holds the budgets of the compact core that is to replace the present drawing. The wiring bench (`scripts/wiring.py`) reads the capacitors of the extracted core and sums, for each net, every capacitor that touches it, to ground and coupling alike. The whole core's wiring counts each capacitor once and equals the extraction's own total. The present core misses these budgets.
+
+| figure | budget |
+|---|---|
+| wiring of x_p and of x_n | at most 20 fF each, equal within 1 fF |
+| coupling of each of trka_p, trka_n, trkb_p and trkb_n to x_p, against its coupling to x_n | equal within 0.2 fF |
+| wiring of gate | at most 25 fF |
+| wiring of outp and of outn | at most 8 fF each |
+| wiring of trka_p, trka_n, trkb_p and trkb_n | at most 8 fF each |
+| wiring of ia_p, ia_n, ib_p and ib_n | at most 10 fF each |
+| wiring of the whole core | at most 350 fF |
+| area of the core | at most 25000 um2 |
 
 ## Behavioural model
 
@@ -143,7 +156,7 @@ python3 -m pip install numpy scipy matplotlib pytest klayout && make test
 | `make test` | the tests of the measurement and layout scripts |
 | `make netlist` | xschem netlists of the leaf cells, and the core's netlist over gm, switch and integrator, in build/netlist |
 | `make gds` | the drawn core, build/gds/core.gds, from `layout/core.tcl` |
-| `make layout` | the drawn core, its picture, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core bench) |
+| `make layout` | the drawn core, its picture, then `signoff run signoff/core.toml` (DRC, LVS, extraction, the held_gain bench and the wiring and area budgets) |
 | `make model` | builds the real-number model `model/holdwin.sv` under Verilator and runs it with the typ parameters on a full-scale tone near 5 GHz, 8192 held samples, printing SNDR and SFDR |
 | `make model-parameters` | the model bench's fit at every corner through `signoff sim`, copied to `model/parameters/CORNER.params` |
 | `make model-check` | the model bench's fit at typ, held to the range of each fitted parameter over the corners in `model/parameters` |

@@ -77,7 +77,7 @@ $definitions_table
 
 ### Core alone
 
-The core configuration judges the drawn core by itself, with the window and the reset driven from bench sources.
+The core configuration judges the drawn core by itself. It bounds the held-value gain with the window and the reset driven from bench sources, the extracted wiring capacitance of the nets that matter most, and the area of the drawing.
 
 $core_table
 
