@@ -9,6 +9,48 @@ import waveforms
 from waveforms import MeasurementError
 
 
+# the reset gate counts as fully on once it has fallen this share of its swing in the period
+FULLY_ON = 0.9
+
+
+def reset_timing(plot, periods):
+    """Least time from the reset gate fully on to quad B on, and from quad A off to quad B on.
+
+    The swing of each period runs from the gate's highest level in the hold (quad A off to reset
+    on) to its lowest in the reset (reset on to the release that ends it).
+    """
+    time, gate = plot.time, plot.vector("gate")
+    releases = waveforms.release_times(plot)
+    leads = []
+    for p in periods:
+        later = releases[releases > p.reset_on]
+        if not len(later):
+            raise MeasurementError(f"{plot.path}: the reset turned on at {p.reset_on * 1e12:.1f} ps is not "
+                                   "released within the run, so its lowest level is not known")
+        hold = (time >= p.a_off) & (time <= p.reset_on)
+        reset = (time >= p.reset_on) & (time <= later[0])
+        if not hold.any() or not reset.any():
+            raise MeasurementError(f"{plot.path}: no time point in the hold or the reset at "
+                                   f"{p.a_off * 1e12:.1f} ps")
+        top = np.argmax(np.where(hold, gate, -np.inf))
+        high, low = gate[top], np.min(gate[reset])
+        if high <= low:
+            raise MeasurementError(f"{plot.path}: the reset gate does not fall after {p.a_off * 1e12:.1f} ps")
+
+        # first fall through the level after the gate's highest point in the hold
+        level = high - FULLY_ON * (high - low)
+        span = slice(top, np.searchsorted(time, later[0], side="right"))
+        falls = waveforms.crossings(time[span], gate[span] - level, -1)
+        if not len(falls):
+            raise MeasurementError(f"{plot.path}: the reset gate never falls {FULLY_ON:.0%} of its swing "
+                                   f"after {p.a_off * 1e12:.1f} ps")
+        leads.append(p.b_on - falls[0])
+    return {
+        "reset_lead_ps": min(leads) * 1e12,
+        "b_return_ps": min(p.b_on - p.a_off for p in periods) * 1e12,
+    }
+
+
 def channel_figures(plot, frequency, count, skip):
     periods = waveforms.find_periods(plot, skip, minimum=count)[:count]
     centres = np.array([p.centre for p in periods])
@@ -33,6 +75,7 @@ def channel_figures(plot, frequency, count, skip):
 
     gaps = np.array([p.gap for p in periods])
     return {
+        **reset_timing(plot, periods),
         "function_sndr_db": sndr if working else 0.0,
         "gain": waveforms.signed_ratio(amplitude_out, phase_out, amplitude_in, phase_in),
         "ti_ps": float(np.mean([p.window for p in periods])) * 1e12,

@@ -60,6 +60,25 @@ def channel_plot(events, vin, out=None, extra_periods=0.6, step=STEP, **vectors)
     return Plot(Path("synthetic"), "Transient Analysis", "time", data)
 
 
+def reset_gate(events, fall, rise=2 * RAMP, swing=2 * VTH, lows=None):
+    """Reset gate at vcc while the reset is off, with straight edges that cross vcc - vth at the events.
+
+    The gate falls at `swing` per `fall` after each period's hold, down to lows[k] under vcc in
+    period k (the whole swing unless given), and rises over `rise` at each release.
+    """
+    lows = lows or [swing] * len(events)
+    points = [(-1.0, VCC - lows[0])]
+    for k, (release, _, _, reset_on, _, _) in enumerate(events):
+        before = lows[max(k - 1, 0)]
+        start = release - (before - VTH) / before * rise
+        points += [(start, VCC - before), (start + rise, VCC)]
+        start = reset_on - VTH / swing * fall
+        points += [(start, VCC), (start + lows[k] / swing * fall, VCC - lows[k])]
+    points.append((1.0, VCC - lows[-1]))
+    t, v = zip(*points)
+    return lambda time: np.interp(time, t, v)
+
+
 def held_output(values, delay=0.0):
     """out holding values[k] from quad A off until reset on, zero during the reset."""
     def build(time, events):
