@@ -15,13 +15,24 @@ set trim_l3 = 20e-6
 set trim_target = 20e-12
 source benches/trim.ngs
 
-* two settling periods and eight held samples at each frequency; no input lies fs/16 from a
-* multiple of fs, whose alias eight samples would cover for under half a cycle
-foreach m 3 11 19 23 27 29 35 37 41 45 51 59
+* three settling periods and eight held samples at each frequency, every 0.5 GHz up to 6.25 GHz
+* and sparser above for the 9 GHz row
+foreach m 3 5 7 9 11 13 19 21 23 25 27 29 35 37 41 45 51 59
   let fin_now = $m * 250e6
   alterparam fin = $&fin_now
   reset
   tran 1p 3.35n
+  source benches/probes.ngs
+  write bw_{$m}.raw time out vin trka trkb gate vcc vth xcm
+end
+
+* 3.75 and 4.25 GHz alias to fs/16, so they get sixteen held samples, a whole cycle of the alias;
+* the post line names them as 15:16 and 17:16
+foreach m 15 17
+  let fin_now = $m * 250e6
+  alterparam fin = $&fin_now
+  reset
+  tran 1p 5.35n
   source benches/probes.ngs
   write bw_{$m}.raw time out vin trka trkb gate vcc vth xcm
 end

@@ -9,13 +9,24 @@ import numpy as np
 import waveforms
 from waveforms import MeasurementError
 
-MINIMUM_PERIODS = 8
+HELD_SAMPLES = 8
+# an input that aliases to fs/16 needs a whole cycle of its alias
+ALIAS_HELD_SAMPLES = 16
 RESAMPLE_STEP = 0.25e-12
 
 
-def held_gain(plot, frequency, skip):
-    """Held-value gain at one frequency, both fits carrying a drift term."""
-    periods = waveforms.find_periods(plot, skip, minimum=MINIMUM_PERIODS)
+def held_gain(plot, frequency, skip, count=HELD_SAMPLES):
+    """Held-value gain from the last `count` periods of a run, both fits carrying a drift term.
+
+    The first window after the parked start has a release before it at some corners and not at
+    others, so a run holds `count` or `count + 1` periods after the skip, and any other number
+    means that the run and the sweep named on the command line differ.
+    """
+    periods = waveforms.find_periods(plot, skip, minimum=count)
+    if len(periods) > count + 1:
+        raise MeasurementError(f"{plot.path}: {len(periods)} complete periods after skipping {skip}, "
+                               f"where the sweep names {count} held samples")
+    periods = periods[-count:]
     centres = np.array([p.centre for p in periods])
     held = waveforms.held_samples(plot, periods)
     index = np.arange(len(held), dtype=float)
@@ -67,38 +78,65 @@ def _first_fall(time, fraction, level, after=None):
 
 
 def one_db_frequency(frequencies, gains):
+    """First frequency where the gain leaves +-1 dB of its value at the lowest one.
+
+    Returns that frequency, interpolated at the +1 or -1 dB crossing that ends the band, the gain
+    in dB against the lowest frequency, and the side (+1 or -1) on which the band ends.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.shape != gains.shape or frequencies.ndim != 1 or len(frequencies) < 2:
+        raise MeasurementError("the sweep needs two frequencies or more, each with one gain")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains))):
+        raise MeasurementError("the sweep holds a NaN or infinite value")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("the sweep's frequencies do not rise")
+    if np.any(gains == 0):
+        raise MeasurementError(f"the gain is zero at {frequencies[gains == 0][0] / 1e9:.4g} GHz")
+
     relative = 20 * np.log10(np.abs(gains) / abs(gains[0]))
     for i in range(1, len(frequencies)):
-        if relative[i] < -1:
+        if abs(relative[i]) > 1:
+            side = 1.0 if relative[i] > 0 else -1.0
             f0, f1 = frequencies[i - 1], frequencies[i]
             r0, r1 = relative[i - 1], relative[i]
-            return f0 + (-1 - r0) * (f1 - f0) / (r1 - r0), relative
+            return f0 + (side - r0) * (f1 - f0) / (r1 - r0), relative, side
     raise MeasurementError(
-        f"gain stays within 1 dB up to {frequencies[-1] / 1e9:.3g} GHz, no crossing in the sweep")
+        f"gain stays within +-1 dB up to {frequencies[-1] / 1e9:.3g} GHz, no crossing in the sweep")
 
 
 def parse_multiples(text):
-    try:
-        multiples = [int(field) for field in text.split(",")]
-    except ValueError:
-        raise MeasurementError(f"multiples '{text}' are not integers") from None
-    if len(multiples) < 2:
+    """The sweep as (M, held samples) pairs, from 'M' or 'M:N' fields; a bare M has HELD_SAMPLES."""
+    sweep = []
+    for field in text.split(","):
+        multiple, colon, count = field.partition(":")
+        try:
+            sweep.append((int(multiple), int(count) if colon else HELD_SAMPLES))
+        except ValueError:
+            raise MeasurementError(f"multiples '{text}': '{field}' is not M or M:N in integers") from None
+    multiples = [m for m, _ in sweep]
+    if len(sweep) < 2:
         raise MeasurementError(f"multiples '{text}': at least 2 frequencies are needed")
     if any(m <= 0 or m % 2 == 0 for m in multiples):
         raise MeasurementError(f"multiples '{text}': each must be odd and positive")
     if multiples != sorted(set(multiples)):
         raise MeasurementError(f"multiples '{text}': must rise with no repeat, the reference first")
+    short = [f"{m}:{n}" for m, n in sweep if n < HELD_SAMPLES]
+    if short:
+        raise MeasurementError(f"multiples '{text}': {', '.join(short)} hold fewer than {HELD_SAMPLES} samples")
 
-    # an input one fs/16 from a multiple of fs aliases to fs/16, and a short record of held samples
-    # then spans under half of its cycle, where the sine fit and its drift term can hardly be told apart
-    near_alias = [m for m in multiples if min(m % 16, 16 - m % 16) == 1]
+    # an input one fs/16 from a multiple of fs aliases to fs/16, and eight held samples then span
+    # under half of its cycle, where the sine fit and its drift term can hardly be told apart
+    near_alias = [f"{m}:{n}" for m, n in sweep if min(m % 16, 16 - m % 16) == 1 and n < ALIAS_HELD_SAMPLES]
     if near_alias:
-        raise MeasurementError(f"multiples '{text}': M = {', '.join(map(str, near_alias))} alias to fs/16")
-    return multiples
+        raise MeasurementError(f"multiples '{text}': {', '.join(near_alias)} alias to fs/16 and need "
+                               f"{ALIAS_HELD_SAMPLES} held samples")
+    return sweep
 
 
-def sweep_files(folder, multiples):
-    """Raw file of each expected frequency; a missing or unexpected one fails."""
+def sweep_files(folder, sweep):
+    """Raw file and held samples of each expected frequency; a missing or unexpected one fails."""
+    multiples = [m for m, _ in sweep]
     found = {}
     for path in folder.glob("bw_*.raw"):
         match = re.fullmatch(r"bw_(\d+)\.raw", path.name)
@@ -112,7 +150,7 @@ def sweep_files(folder, multiples):
     if unexpected:
         raise MeasurementError(f"{folder}: raw files for M = {', '.join(map(str, unexpected))} "
                                "that the sweep does not name")
-    return [(m, found[m]) for m in multiples]
+    return [(m, count, found[m]) for m, count in sweep]
 
 
 def main():
@@ -120,17 +158,18 @@ def main():
     arguments.add_argument("--fs", type=float, default=4e9, help="sample rate in Hz")
     arguments.add_argument("--skip", type=int, default=0, help="settling periods to drop")
     arguments.add_argument("--multiples", required=True,
-                           help="the bench's frequencies as multiples M of fs/16, comma-separated, lowest first")
+                           help="the bench's frequencies as multiples M of fs/16, comma-separated, lowest "
+                                "first; M:N where the run holds N held samples instead of 8")
     options = arguments.parse_args()
 
     folder = Path(options.dir)
     files = sweep_files(folder, parse_multiples(options.multiples))
 
     frequencies, gains, windows, edges = [], [], [], []
-    for multiple, path in files:
+    for multiple, count, path in files:
         plot = waveforms.read_raw(path)
         frequency = multiple / 16 * options.fs
-        gain, window, periods = held_gain(plot, frequency, options.skip)
+        gain, window, periods = held_gain(plot, frequency, options.skip, count)
         frequencies.append(frequency)
         gains.append(gain)
         windows.append(window)
@@ -138,7 +177,10 @@ def main():
 
     frequencies = np.array(frequencies)
     gains = np.array(gains)
-    bandwidth, relative = one_db_frequency(frequencies, gains)
+    bandwidth, relative, side = one_db_frequency(frequencies, gains)
+    above = np.searchsorted(frequencies, bandwidth, side="right")
+    crossing = (f"the {side:+.0f} dB crossing between {frequencies[above - 1] / 1e9:.4g} and "
+                f"{frequencies[above] / 1e9:.4g} GHz")
 
     with open(folder / "bandwidth.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -151,7 +193,7 @@ def main():
         "t_edge_ps": float(np.mean(edges)) * 1e12,
         "ti_ps": float(np.mean(windows)) * 1e12,
         "gain_low": float(gains[0]),
-    })
+    }, locations={"bw_1db_ghz": crossing})
 
 
 if __name__ == "__main__":

@@ -1099,9 +1099,10 @@ def plot_window_response_typ(data, path):
     axes.plot(grid, rectangle, "--", label=f"sinc, T_i = {window:.1f} ps")
     axes.plot(grid, rectangle + plot_window_response.sinc_db(grid, edge * 1e-3), ":",
               label=f"times edge sinc, t_edge = {edge:.1f} ps")
-    axes.axhline(-1, color="grey", linewidth=0.8)
+    for level in (-1, 1):
+        axes.axhline(level, color="grey", linewidth=0.8)
     axes.set_xlim(0, top)
-    axes.set_ylim(min(-4.0, float(np.min(relative)) - 0.5), 0.5)
+    axes.set_ylim(*plot_window_response.gain_limits(relative))
     finish(axes, "input frequency (GHz)", "gain re 0.75 GHz (dB)",
            f"Window response at {TYPICAL}, {data.holdwin.name} sign-off, bandwidth bench, extracted core",
            legend=dict(loc="lower left"))
@@ -1113,7 +1114,8 @@ def plot_gain_corners(data, path):
     for corner in data.corners:
         frequency, relative = data.responses[corner]
         axes.plot(frequency, relative, "o-", markersize=3, label=corner)
-    axes.axhline(-1, color="grey", linewidth=0.8)
+    for level in (-1, 1):
+        axes.axhline(level, color="grey", linewidth=0.8)
     finish(axes, "input frequency (GHz)", "gain re 0.75 GHz (dB)",
            f"Held-value gain, {data.holdwin.name} sign-off, bandwidth bench, extracted core")
     save(figure, path)

@@ -31,6 +31,11 @@ def read_response(path):
     return frequency, relative
 
 
+def gain_limits(relative):
+    """Vertical span of a gain plot, from 4 dB down to 0.5 dB up at least, with room for the whole response."""
+    return min(-4.0, float(np.min(relative)) - 0.5), max(0.5, float(np.max(relative)) + 0.5)
+
+
 def sinc_db(frequency, duration):
     return 20 * np.log10(np.abs(np.sinc(frequency * duration)))
 
@@ -45,11 +50,12 @@ def draw(frequency_ghz, relative, window_ps, edge_ps, run_name, output):
     axes.plot(frequency_ghz, relative, "o-", label="held-value gain (simulated)")
     axes.plot(grid, rectangle, "--", label=f"sinc, T_i = {window_ps:.1f} ps")
     axes.plot(grid, trapezoid, ":", label=f"sinc x edge sinc, t_edge = {edge_ps:.1f} ps")
-    axes.axhline(-1, color="grey", linewidth=0.8, label="-1 dB")
+    axes.axhline(-1, color="grey", linewidth=0.8, label="+-1 dB")
+    axes.axhline(1, color="grey", linewidth=0.8)
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("gain relative to the lowest frequency (dB)")
     axes.set_xlim(0, top)
-    axes.set_ylim(min(-4.0, float(np.min(relative)) - 0.5), 0.5)
+    axes.set_ylim(*gain_limits(relative))
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower left")
     axes.set_title(f"Held-value gain from {run_name}", fontsize=10)
