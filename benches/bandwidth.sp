@@ -26,9 +26,10 @@ foreach m 3 5 7 9 11 13 19 21 23 25 27 29 35 37 41 45 51 59
   write bw_{$m}.raw time out vin trka trkb gate vcc vth xcm
 end
 
-* 3.75 and 4.25 GHz alias to fs/16, so they get sixteen held samples, a whole cycle of the alias;
-* the post line names them as 15:16 and 17:16
-foreach m 15 17
+* 3.75, 4.25, 7.75 and 8.25 GHz alias to fs/16, so they get sixteen held samples, a whole cycle of
+* the alias; the post line names them as 15:16, 17:16, 31:16 and 33:16, and the last two keep a
+* peak near 2 fs from passing unseen by the 9 GHz row
+foreach m 15 17 31 33
   let fin_now = $m * 250e6
   alterparam fin = $&fin_now
   reset
