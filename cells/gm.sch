@@ -8,7 +8,7 @@ T {input termination, 50 ohm a side to vcmi} -160 -360 0 0 0.25 0.25 {}
 T {pair A, eight emitters a side as separate instances, so that their Vbe mismatch averages (copies made with m share one draw)} 80 -360 0 0 0.25 0.25 {}
 T {inn devices feed ia_p, so a positive input lowers x_n and raises outp} 80 -330 0 0 0.2 0.2 {}
 T {pair B, identical to A, crossed in the switch} 80 140 0 0 0.25 0.25 {}
-T {150 ohm between the emitters sets Gm_d near 11 mS and a 0.3 V linear range} 1800 -360 0 0 0.2 0.2 {}
+T {170 ohm between the emitters sets Gm_d near 10 mS; 150 ohm left the third harmonic at -37.7 dBc at fast_cold} 1800 -360 0 0 0.2 0.2 {}
 T {140 ohm tails carry 1.8 mA a side with about 0.25 V across them} 1800 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=inn}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1620 170 0 0 {name=lqb16c lab=ib_n}
 C {lab_pin.sym} 1580 200 0 0 {name=lqb16b lab=inp}
 C {lab_pin.sym} 1620 230 0 0 {name=lqb16e lab=eb_p}
 C {lab_pin.sym} 1620 200 0 0 {name=lqb16s lab=gnd}
-C {sg13g2_pr/rsil.sym} 1800 -200 0 0 {name=RDA w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1800 -200 0 0 {name=RDA w=1e-6 l=24.4e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -230 0 0 {name=l37 lab=ea_p}
 C {lab_pin.sym} 1800 -170 0 0 {name=l38 lab=ea_n}
 C {sg13g2_pr/rsil.sym} 1900 -200 0 0 {name=RTAP w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1900 -170 0 0 {name=l40 lab=gnd}
 C {sg13g2_pr/rsil.sym} 2000 -200 0 0 {name=RTAN w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -230 0 0 {name=l41 lab=ea_n}
 C {lab_pin.sym} 2000 -170 0 0 {name=l42 lab=gnd}
-C {sg13g2_pr/rsil.sym} 1800 200 0 0 {name=RDB w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1800 200 0 0 {name=RDB w=1e-6 l=24.4e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 0 {name=l75 lab=eb_p}
 C {lab_pin.sym} 1800 230 0 0 {name=l76 lab=eb_n}
 C {sg13g2_pr/rsil.sym} 1900 200 0 0 {name=RTBP w=1e-6 l=20.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
