@@ -19,22 +19,22 @@ C {iopin.sym} -400 -420 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=gnd}
 C {iopin.sym} -400 -330 0 0 {name=p10 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=CP1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -480 0 0 {name=l1 lab=x_p}
 C {lab_pin.sym} -100 -420 0 0 {name=l2 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -20 -450 0 0 {name=CP2 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -450 0 0 {name=CP2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l3 lab=x_p}
 C {lab_pin.sym} -20 -420 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 60 -450 0 0 {name=CP3 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 -450 0 0 {name=CP3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -480 0 0 {name=l5 lab=x_p}
 C {lab_pin.sym} 60 -420 0 0 {name=l6 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 220 -450 0 0 {name=CN1 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -450 0 0 {name=CN1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=l9 lab=x_n}
 C {lab_pin.sym} 220 -420 0 0 {name=l10 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=CN2 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -450 0 0 {name=CN2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -480 0 0 {name=l11 lab=x_n}
 C {lab_pin.sym} 300 -420 0 0 {name=l12 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 -450 0 0 {name=CN3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -480 0 0 {name=l13 lab=x_n}
 C {lab_pin.sym} 380 -420 0 0 {name=l14 lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -450 0 0 {name=MRP l=0.13u w=112u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X ad=20.9p as=22.4p pd=118.6u ps=129.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

@@ -5,14 +5,26 @@ set termination {2 13.1}
 set degeneration {1 20.3}
 set gm_tail {1 20.3}
 
+# gm sides: collector, base and emitter of each half of pairs A and B
+set gm_sides {
+    an {QA 1 ia_p inn ea_n} ap {QA 9 ia_n inp ea_p}
+    bn {QB 1 ib_p inn eb_n} bp {QB 9 ib_n inp eb_p}
+}
+
 set quad_npn {npn13G2 1 0.9}
 set quad_copies 2
+set quads {
+    QA2 {C vcc B trka_n E ia_p} QA1 {C x_p B trka_p E ia_p}
+    QB3 {C x_p B trkb_p E ib_n} QB4 {C vcc B trkb_n E ib_n}
+    QB2 {C vcc B trkb_n E ib_p} QB1 {C x_n B trkb_p E ib_p}
+    QA3 {C x_n B trka_p E ia_n} QA4 {C vcc B trka_n E ia_n}
+}
 
-set cap_unit {4.1 4.1}
+set cap_unit {5.8 5.8}
 set cap_side 3
 
 # integrator devices: name, kind, size and terminals
-# npn size is {model Nx le}, mos {W L ng}, rsil {w l}
+# npn size is {model Nx le}, mos {W L fingers}, rsil {w l segments}
 set integrator_npn {
     QCP  {npn13G2 1 0.9}   {C vcc B vcc E x_p}
     QCN  {npn13G2 1 0.9}   {C vcc B vcc E x_n}
@@ -28,70 +40,36 @@ set follower_npn {npn13G2v 1 1.0}
 set follower_side 8
 
 set integrator_mos {
-    MRP pmos {112 0.13 22} {D x_p G gate S vcc B vcc}
-    MRA pmos {40 0.13 8}  {D x_n G gate S x_p B vcc}
-    MRN pmos {112 0.13 22} {D x_n G gate S vcc B vcc}
-    MU  pmos {80 0.13 16} {D gate G pg S vcc B vcc}
-    MM1 pmos {40 0.5 4}   {D pm G pm S vcc B vcc}
-    MM2 pmos {40 0.5 4}   {D pd G pm S vcc B vcc}
-    MN1 nmos {4 0.13 1}   {D md G md S gnd B gnd}
+    MRP pmos {112 0.13 8}  {D x_p G gate S vcc B vcc}
+    MRA pmos {40 0.13 4}   {D x_n G gate S x_p B vcc}
+    MRN pmos {112 0.13 8}  {D x_n G gate S vcc B vcc}
+    MU  pmos {80 0.13 8}   {D gate G pg S vcc B vcc}
+    MM1 pmos {40 0.5 4}    {D pm G pm S vcc B vcc}
+    MM2 pmos {40 0.5 4}    {D pd G pm S vcc B vcc}
+    MN1 nmos {4 0.13 1}    {D md G md S gnd B gnd}
     MNT nmos {160 0.13 40} {D tail G md S gnd B gnd}
 }
 
 set integrator_rsil {
-    RTP   {2 41.3}  {R1 etp R2 gnd}
-    RTN   {2 41.3}  {R1 etn R2 gnd}
-    RREF  {0.5 93}  {R1 sref R2 gnd}
-    RDROP {0.5 215} {R1 pd R2 md}
-    RLOAD {1 35}    {R1 vcc R2 gate}
-    RPG   {2 23}    {R1 vcc R2 pg}
-    RCL   {4 8.5}   {R1 cl R2 gate}
+    RTP   {2 41.3 4}   {R1 etp R2 gnd}
+    RTN   {2 41.3 4}   {R1 etn R2 gnd}
+    RREF  {0.5 93 4}   {R1 sref R2 gnd}
+    RDROP {0.5 215 10} {R1 pd R2 md}
+    RLOAD {1 35 2}     {R1 vcc R2 gate}
+    RPG   {2 23 1}     {R1 vcc R2 pg}
+    RCL   {4 8.5 2}    {R1 cl R2 gate}
 }
 
 set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n gate outp outn vcmi vbn vcc gnd}
 
-# track order in the channels, from the bottom: the integration nodes and the quad emitters first,
-# so that their stubs stay short, and the supplies last
-set net_order {x_p x_n ia_p ia_n ib_p ib_n gate pg outp outn inp inn ea_p ea_n eb_p eb_n
-    trka_p trka_n trkb_p trkb_n etp etn tail rst_p rst_n}
-set supplies {vcc gnd}
-
-# these nets run to spines at the left edge, next to the devices that share them,
-# and keep a wider space to their neighbours, because every fF on them lowers the held gain
-set left_nets {x_p x_n ia_p ia_n ib_p ib_n}
-set quiet_nets {x_p x_n}
-
-# nets that a row takes down to the channel below it instead of up; the gm and switch rows share
-# one channel for ia and ib, and every integration node device reaches x in the channel over the capacitors
-set down_nets {
-    2 {inp inn ea_p ea_n eb_p eb_n}
-    3 {ia_p ia_n ib_p ib_n}
-    5 {x_p x_n}
-    7 *
-    8 *
-}
-
-# drawing rules in um; the npn cells carry their own substrate ring margin, so they sit closer
-set device_gap {npn_device 0.4 cap_device 0.6 mos_device 1.5 rsil_device 1.5}
-set rsil_across 100
-set tap_pitch 0.65
-set pad 0.38
+# drawing rules in um
+set npn_gap 0.4
+set centre_gap 4.4
+set pad 0.4
 set cut 0.2
-set stub_width 0.3
-set supply_stub_width 0.4
-set track_width 0.5
-set supply_track_width 2.0
-set track_space 1.0
-set quiet_space 2.5
-set spine_width 0.6
-set supply_spine_width 3.0
-set spine_space 1.0
-set channel_margin 1.0
-
-# the gm order interleaves both pairs in groups of two a side
-if {$gm_side % 2} {
-    error "gm_side must be even for the common-centroid order"
-}
+set line_width 0.3
+set line_pitch 0.65
+set quiet_pitch 1.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
@@ -107,21 +85,82 @@ proc snap {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
 proc square {layer x y size} {
-    set x [snap $x]
-    set y [snap $y]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a straight wire, its ends grown by half its width so that it covers the pads it joins
+proc wire {layer x1 y1 x2 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc stack {x y low high} {
+    global pad cut
+    for {set metal $low} {$metal <= $high} {incr metal} {
+        square m$metal $x $y $pad
+    }
+    for {set metal $low} {$metal < $high} {incr metal} {
+        square via$metal $x $y $cut
+    }
 }
 
 proc place {cell name x y {orientation {}}} {
     box 0 0 0 0
     getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
     identify $name
+}
+
+proc label_port {net layer x y} {
+    global ports
+    box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net c $layer
+    if {$net in $ports} {
+        port make
+    }
+}
+
+# a net joins its pads on one metal4 line at height y: pads under the line rise on metal3,
+# pads over it come down on metal5, so that stubs from the rows on both sides never meet
+proc bus {net y pads {reach {}}} {
+    global line_width
+    set xs $reach
+    foreach pad $pads {
+        lassign $pad x yp
+        if {$yp < $y} {
+            wire m3 $x $yp $x $y
+            stack $x $y 3 4
+        } else {
+            stack $x $yp 3 5
+            wire m5 $x $yp $x $y
+            stack $x $y 4 5
+        }
+        lappend xs $x
+    }
+    wire m4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y $line_width
+}
+
+# supplies rise on metal5 between the sixth and seventh columns of each half, gnd outside vcc;
+# lines that need a supply reach the nearer riser
+set vcc_riser 43.6
+set gnd_riser 45.0
+proc supply {net x} {
+    global vcc_riser gnd_riser
+    return [expr {($x < 0 ? -1 : 1) * ($net eq "vcc" ? $vcc_riser : $gnd_riser)}]
+}
+proc supply_bus {net y pads sides} {
+    set xs [lmap side $sides {supply $net [expr {$side eq "p" ? -1 : 1}]}]
+    bus $net $y $pads $xs
+    foreach x $xs {
+        stack $x $y 4 5
+    }
 }
 
 # npn13G2 and npn13G2v come from IHP's PCells, made one at a time in KLayout
@@ -141,7 +180,7 @@ proc npn_cell {size} {
     source $stem.tcl
     gds readonly true
     gds read $stem.gds
-    load $::target
+    load core
     return $name
 }
 
@@ -169,152 +208,100 @@ proc generated_cell {kind arguments labels} {
         findlabel $label
         set label_at($cell,$label) [lrange [box values] 0 1]
     }
-    load $::target
+    load core
     set generated($key) $cell
     return $cell
 }
 
-# taps: each terminal is lifted to a metal3 pad, from which a metal3 stub later runs to its track
-set taps {}
-
-# a channel holds two groups of tracks: the lower one (2 n) serves the row under it,
-# the upper one (2 n + 1) the row over it, so that stubs from both sides never overlap
-proc group_of {net row} {
-    global down_nets merged
-    set down [expr {[dict exists $down_nets $row] ? [dict get $down_nets $row] : {}}]
-    if {$down eq "*" || [lsearch -exact $down $net] >= 0} {
-        if {[dict exists $merged [expr {$row - 1}]]} {
-            return [expr {2 * $row - 2}]
-        }
-        return [expr {2 * $row - 1}]
-    }
-    return [expr {2 * $row}]
-}
-
-# a channel whose two groups share nets gets one group when no stub from below would cross a stub
-# from above: lower-only nets at the bottom, shared nets next, upper-only nets at the top
-proc merge_channels {} {
-    global taps merged group_order stub_width supply_stub_width
-    set merged [dict create]
-    set group_order [dict create]
-    set groups [lsort -unique -integer [lmap tap $taps {lindex $tap 1}]]
-    foreach group $groups {
-        if {$group % 2 == 1 || [lsearch $groups [expr {$group + 1}]] < 0} {
-            continue
-        }
-        set lower {}
-        set upper {}
-        foreach tap $taps {
-            lassign $tap net tap_group
-            if {$tap_group == $group && $net ni $lower} {
-                lappend lower $net
-            } elseif {$tap_group == $group + 1 && $net ni $upper} {
-                lappend upper $net
-            }
-        }
-        set shared [lmap net $lower {expr {$net in $upper ? $net : [continue]}}]
-        if {![llength $shared]} {
-            continue
-        }
-        set order [concat \
-            [lsort -command by_rank [lmap net $lower {expr {$net in $shared ? [continue] : $net}}]] \
-            [lsort -command by_rank $shared] \
-            [lsort -command by_rank [lmap net $upper {expr {$net in $shared ? [continue] : $net}}]]]
-
-        set clear 1
-        foreach low $taps {
-            lassign $low net_low group_low x_low
-            if {$group_low != $group} {
-                continue
-            }
-            foreach high $taps {
-                lassign $high net_high group_high x_high
-                if {$group_high != $group + 1} {
-                    continue
-                }
-                set reach [expr {([width_of $net_low $stub_width $supply_stub_width] \
-                    + [width_of $net_high $stub_width $supply_stub_width]) / 2.0 + 0.3}]
-                if {$net_high ne $net_low && abs($x_low - $x_high) < $reach
-                        && [lsearch $order $net_high] <= [lsearch $order $net_low]} {
-                    set clear 0
-                }
-            }
-        }
-        if {$clear} {
-            dict set merged [expr {$group / 2}] 1
-            dict set group_order $group $order
-        }
-    }
-}
-
-proc tap {net row x y} {
-    global taps
-    lappend taps [list $net [group_of $net $row] $x $y]
-}
-
-proc via12 {x y} {
-    global pad cut
-    square m2 $x $y $pad
-    square via1 $x $y $cut
-}
-
-proc via23 {x y} {
-    global pad cut
-    square m3 $x $y $pad
-    square via2 $x $y $cut
-}
-
-proc npn_device {name size terminals row x y} {
-    global device_box device_pin tap_pitch
+# an npn centred on x with its box from y up (or, flipped, with its base and emitter on top);
+# each terminal gets a metal3 pad: base beside its bar, collector past its bar, emitter on its metal2
+proc npn {name size x y {flip 0}} {
+    global device_box device_pin pin_at
     set cell [npn_cell $size]
-    set x [expr {$x - [lindex $device_box($cell) 0]}]
-    set y [expr {$y - [lindex $device_box($cell) 1]}]
-    place $cell $name $x $y
+    lassign $device_box($cell) left bottom right top
+    set sign [expr {$flip ? -1 : 1}]
+    set ox [expr {$x - ($left + $right) / 2.0}]
+    set oy [expr {$flip ? $y + $top : $y - $bottom}]
+    place $cell $name $ox $oy [expr {$flip ? "v" : ""}]
     lassign $device_pin($cell,B) - bx1 by1 bx2 by2
-    lassign $device_pin($cell,C) - cx1 cy1 cx2 cy2
-    lassign $device_pin($cell,E) - ex1 ey1 ex2 ey2
-    set center [expr {$x + ($bx1 + $bx2) / 2.0}]
+    lassign $device_pin($cell,C) - - cy1 - cy2
+    lassign $device_pin($cell,E) - - ey1 - ey2
+    set centre [expr {$ox + ($bx1 + $bx2) / 2.0}]
 
-    # base pad below its bar, collector pad above its bar, emitter on its metal2
-    set xb $center
-    set yb [expr {$y + $by1 - 0.1}]
-    rect m1 [expr {$xb - 0.19}] [expr {$yb - 0.19}] [expr {$xb + 0.19}] [expr {$y + $by2}]
-    via12 $xb $yb
-    via23 $xb $yb
-    tap [dict get $terminals B] $row $xb $yb
+    set yb [expr {$oy + $sign * ($by1 - 0.1)}]
+    rect m1 [expr {$centre - 0.19}] [expr {$oy + $sign * ($by1 - 0.29)}] [expr {$centre + 0.19}] [expr {$oy + $sign * $by2}]
+    stack $centre $yb 1 3
+    set pin_at($name,B) [list $centre $yb]
 
-    set xc [expr {$center - $tap_pitch}]
-    set yc [expr {$y + $cy2 + 0.1}]
-    rect m1 [expr {$xc - 0.19}] [expr {$y + $cy1}] [expr {$xc + 0.19}] [expr {$yc + 0.19}]
-    via12 $xc $yc
-    via23 $xc $yc
-    tap [dict get $terminals C] $row $xc $yc
+    set xc [expr {$centre - 0.65}]
+    set yc [expr {$oy + $sign * ($cy2 + 0.1)}]
+    rect m1 [expr {$xc - 0.19}] [expr {$oy + $sign * $cy1}] [expr {$xc + 0.19}] [expr {$oy + $sign * ($cy2 + 0.29)}]
+    stack $xc $yc 1 3
+    set pin_at($name,C) [list $xc $yc]
 
-    set xe [expr {$center + $tap_pitch}]
-    set ye [expr {$y + ($ey1 + $ey2) / 2.0}]
-    via23 $xe $ye
-    tap [dict get $terminals E] $row $xe $ye
-
-    return [list [expr {$x + [lindex $device_box($cell) 0]}] [expr {$x + [lindex $device_box($cell) 2]}] \
-        [expr {$y + [lindex $device_box($cell) 1]}] [expr {$yc + 0.2}]]
+    set xe [expr {$centre + 0.65}]
+    set ye [expr {$oy + $sign * ($ey1 + $ey2) / 2.0}]
+    stack $xe $ye 2 3
+    set pin_at($name,E) [list $xe $ye]
+    return [expr {$top - $bottom}]
 }
 
-proc mos_device {name kind size terminals row x y} {
-    global label_at tap_pitch pad cut
+# a base tied to its collector on metal3, round the device's left side
+proc tie {name} {
+    global pin_at
+    lassign $pin_at($name,B) xb yb
+    lassign $pin_at($name,C) xc yc
+    set x [expr {$xb - 1.3}]
+    wire m3 $xb $yb $x $yb
+    wire m3 $x $yb $x $yc
+    wire m3 $x $yc $xc $yc
+}
+
+proc resistor_pins_of {name net} {
+    global rsil_of pin_at
+    set result {}
+    foreach {terminal value} [lindex [dict get $rsil_of [string range $name 11 end]] 1] {
+        if {$value eq $net} {
+            lappend result $pin_at($name,$terminal)
+        }
+    }
+    return $result
+}
+
+# terminal pads of named devices, for bus
+proc pins {args} {
+    global pin_at
+    set result {}
+    foreach item $args {
+        lassign [split $item .] name terminal
+        lappend result $pin_at($name,$terminal)
+    }
+    return $result
+}
+
+# a single finger is labelled D and S, several D0, S1 and on
+proc mos_cell {kind size} {
+    lassign $size width length fingers
+    set drain [expr {$fingers > 1 ? "D0" : "D"}]
+    set source [expr {$fingers > 1 ? "S1" : "S"}]
+    set cell [generated_cell sg13_lv_$kind [list w [expr {double($width) / $fingers}] l $length nf $fingers \
+        conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 100] [list $drain $source G B]]
+    return [list $cell $drain $source]
+}
+
+# MOS strapped on metal2: drains above the middle, sources below, the gate bars covered whole;
+# the device is centred on x with its box from y up
+proc mos {name kind size x y} {
+    global label_at pin_at pad cut
     lassign $size width length fingers
     set finger_width [expr {double($width) / $fingers}]
     if {$finger_width < 1.5} {
         error "$name: fingers of $finger_width um leave no room between the drain strap and the gate pad"
     }
 
-    # a single finger is labelled D and S, several D0, S1 and on
-    set drain [expr {$fingers > 1 ? "D0" : "D"}]
-    set source [expr {$fingers > 1 ? "S1" : "S"}]
-    set cell [generated_cell sg13_lv_$kind \
-        [list w $finger_width l $length nf $fingers conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 100] \
-        [list $drain $source G B]]
+    lassign [mos_cell $kind $size] cell drain source
     lassign $label_at($cell,bbox) left bottom right top
-    set x [expr {$x - $left}]
+    set x [expr {$x - ($left + $right) / 2.0}]
     set y [expr {$y - $bottom}]
     place $cell $name $x $y
     lassign $label_at($cell,$drain) x0
@@ -322,202 +309,92 @@ proc mos_device {name kind size terminals row x y} {
     lassign $label_at($cell,G) - yg
     lassign $label_at($cell,B) - yb
     set pitch [expr {$x1 - $x0}]
-    set center [expr {$x + $x0 + $fingers * $pitch / 2.0}]
+    set centre [expr {$x + $x0 + $fingers * $pitch / 2.0}]
 
-    # drains strapped on metal2 above the middle, sources below; on a narrow device the straps
-    # reach past the guard ring so that all four taps fit
-    set reach [expr {1.5 * $tap_pitch + $pad}]
-    set ring_left [expr {min($x + $left + 0.1, $center - $reach)}]
-    set ring_right [expr {max($x + $right - 0.1, $center + $reach)}]
+    # on a narrow device the straps reach past the guard ring so that all four pads fit
+    set reach [expr {1.5 * 0.65 + $pad}]
+    set ring_left [expr {min($x + $left + 0.1, $centre - $reach)}]
+    set ring_right [expr {max($x + $right - 0.1, $centre + $reach)}]
     set yd [expr {$y + $finger_width / 4.0}]
     set ys [expr {$y - $finger_width / 4.0}]
     rect m2 $ring_left [expr {$yd - $pad / 2}] $ring_right [expr {$yd + $pad / 2}]
     rect m2 $ring_left [expr {$ys - $pad / 2}] $ring_right [expr {$ys + $pad / 2}]
     for {set i 0} {$i <= $fingers} {incr i} {
-        set xs [expr {$x + $x0 + $i * $pitch}]
-        square via1 $xs [expr {$i % 2 ? $ys : $yd}] $cut
+        square via1 [expr {$x + $x0 + $i * $pitch}] [expr {$i % 2 ? $ys : $yd}] $cut
     }
 
-    # the generator leaves the gate bar on metal2 with a pad at each gate; it is covered whole,
-    # so that no notch is left, and reaches the gate tap
-    set xg [expr {$center + $tap_pitch / 2.0}]
+    # the generator's gate bars on metal2 are covered whole, so that no notch is left
+    set xg [expr {$centre + 0.325}]
     set bar_left [expr {$x + $x0 + 0.5 * $pitch - 0.26}]
     set bar_right [expr {max($x + $x0 + ($fingers - 0.5) * $pitch + 0.26, $xg + $pad / 2)}]
     rect m2 $bar_left [expr {$y + $yg - $pad / 2}] $bar_right [expr {$y + $yg + $pad / 2}]
     rect m2 $bar_left [expr {$y - $yg - $pad / 2}] $bar_right [expr {$y - $yg + $pad / 2}]
-    via23 $xg [expr {$y + $yg}]
-    tap [dict get $terminals G] $row $xg [expr {$y + $yg}]
+    stack $xg [expr {$y + $yg}] 2 3
+    set pin_at($name,G) [list $xg [expr {$y + $yg}]]
 
-    set xd [expr {$center + 1.5 * $tap_pitch}]
-    via23 $xd $yd
-    tap [dict get $terminals D] $row $xd $yd
+    set xd [expr {$centre + 0.975}]
+    stack $xd $yd 2 3
+    set pin_at($name,D) [list $xd $yd]
 
-    set xs [expr {$center - $tap_pitch / 2.0}]
-    via23 $xs $ys
-    tap [dict get $terminals S] $row $xs $ys
+    set xs [expr {$centre - 0.325}]
+    stack $xs $ys 2 3
+    set pin_at($name,S) [list $xs $ys]
 
-    # the guard ring is too narrow for a via, so its pad sits just under it, joined along the
-    # ring's lower side where the device is narrower than the taps
-    set xb [expr {$center - 1.5 * $tap_pitch}]
+    # the guard ring is too narrow for a via, so its pad sits just under it
+    set xb [expr {$centre - 0.975}]
     set ring [expr {$y + $yb}]
     set yb [expr {$ring - 0.25}]
     rect m1 [expr {$xb - 0.19}] [expr {$yb - 0.19}] [expr {$xb + 0.19}] $ring
-    rect m1 [expr {$xb - 0.19}] [expr {$ring - 0.16}] $center $ring
-    via12 $xb $yb
-    via23 $xb $yb
-    tap [dict get $terminals B] $row $xb $yb
-
-    return [list [expr {min($x + $left, $ring_left - 0.1)}] [expr {max($x + $right, $ring_right + 0.1)}] \
-        [expr {$y + $bottom}] [expr {$y + $top}]]
+    rect m1 [expr {$xb - 0.19}] [expr {$ring - 0.16}] $centre $ring
+    stack $xb $yb 1 3
+    set pin_at($name,B) [list $xb $yb]
+    return [list [expr {min($x + $left, $ring_left)}] [expr {max($x + $right, $ring_right)}] [expr {$top - $bottom}]]
 }
 
-proc rsil_device {name size terminals row x y} {
-    global label_at tap_pitch pad rsil_across
-    lassign $size width length
-    set cell [generated_cell rsil [list w $width l $length bar 0 guard 0] {R1 R2}]
-    lassign $label_at($cell,bbox) left bottom right top
-    lassign $label_at($cell,R1) - y1
-    lassign $label_at($cell,R2) - y2
-
-    # a long resistor is turned a quarter clockwise to lie along the row, its heads at both ends
-    if {$length > $rsil_across} {
-        set x [expr {$x - $bottom}]
-        set y [expr {$y + $right}]
-        place $cell $name $x $y 90
-        foreach head {R1 R2} along [list $y1 $y2] {
-            set xh [expr {$x + $along}]
-            square m2 $xh $y $pad
-            via23 $xh $y
-            tap [dict get $terminals $head] $row $xh $y
-        }
-        return [list [expr {$x + $bottom}] [expr {$x + $top}] [expr {$y - $right}] [expr {$y + $pad}]]
-    }
-
-    set x [expr {$x - $left}]
-    set y [expr {$y - $bottom}]
+# rsil in segments side by side, joined head to head into one series resistor; the device is
+# centred on x and y, and R1 and R2 are the free heads of the first and the last segment
+proc resistor {name size x y} {
+    global label_at pin_at
+    lassign $size width length segments
+    set piece [expr {$length / double($segments)}]
+    set cell [generated_cell rsil [list w $width l $piece nx $segments bar 0 guard 0] {}]
     place $cell $name $x $y
-
-    # the heads carry the generator's via1, with a metal2 pad too small alone
-    square m2 $x [expr {$y + $y1}] $pad
-    via23 $x [expr {$y + $y1}]
-    tap [dict get $terminals R1] $row $x [expr {$y + $y1}]
-
-    # the lower head is led aside on metal2 so that its stub clears the upper one
-    set xr [expr {$x + $tap_pitch + 0.1}]
-    rect m2 $x [expr {$y + $y2 - $pad / 2}] [expr {$xr + $pad / 2}] [expr {$y + $y2 + $pad / 2}]
-    via23 $xr [expr {$y + $y2}]
-    tap [dict get $terminals R2] $row $xr [expr {$y + $y2}]
-
-    return [list [expr {$x + $left}] [expr {max($x + $right, $xr + $pad)}] [expr {$y + $bottom}] [expr {$y + $top}]]
+    set pitch [expr {$width + 0.18}]
+    set head [expr {$piece / 2.0 + 0.2}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set xk [expr {$x + ($k - ($segments - 1) / 2.0) * $pitch}]
+        set yk [expr {$y + ($k % 2 ? $head : -$head)}]
+        rect m1 $xk [expr {$yk - 0.105}] [expr {$xk + $pitch}] [expr {$yk + 0.105}]
+        rect m2 $xk [expr {$yk - 0.145}] [expr {$xk + $pitch}] [expr {$yk + 0.145}]
+    }
+    set first [expr {$x - ($segments - 1) / 2.0 * $pitch}]
+    set last [expr {$x + ($segments - 1) / 2.0 * $pitch}]
+    set pin_at($name,R1) [list $first [expr {$y + $head}]]
+    set pin_at($name,R2) [list $last [expr {$y + ($segments % 2 ? -$head : $head)}]]
+    foreach end {R1 R2} {
+        stack {*}$pin_at($name,$end) 2 3
+    }
+    return [expr {2 * $head + 0.2}]
 }
 
-# cap_cmim: the top plate leaves on a TopMetal1 tab above the cell, the bottom plate on a Metal5 tab at its side
-proc cap_device {name size top_net row x y} {
-    global label_at
-    lassign $size width length
+# cap_cmim centred on x and y; the top plate leaves on a TopMetal1 tab under the unit to a pad on
+# metal3, and the bottom plates of a row are joined on metal5
+proc cap {name x y} {
+    global cap_unit label_at pin_at
+    lassign $cap_unit width length
     set cell [generated_cell cap_cmim [list w $width l $length] {C1 C2}]
     lassign $label_at($cell,bbox) left bottom right top
-    set x [expr {$x - $left}]
-    set y [expr {$y - $bottom}]
     place $cell $name $x $y
-
-    set yt [expr {$y + $top + 1.3}]
-    rect m6 [expr {$x - 0.9}] [expr {$y + $top - 1.6}] [expr {$x + 0.9}] [expr {$yt + 0.95}]
+    set yt [expr {$y + $bottom - 1.3}]
+    rect m6 [expr {$x - 0.9}] [expr {$yt - 0.95}] [expr {$x + 0.9}] [expr {$y + $bottom + 1.6}]
     square m5 $x $yt 0.9
     square m4 $x $yt 0.5
     square m3 $x $yt 0.5
     square via5 $x $yt 0.62
     square via4 $x $yt 0.3
     square via3 $x $yt 0.3
-    tap $top_net $row $x $yt
-
-    set xb [expr {$x + $right + 1.0}]
-    rect m5 [expr {$x + $right - 0.2}] [expr {$y - 0.45}] [expr {$xb + 0.45}] [expr {$y + 0.45}]
-    square m4 $xb $y 0.5
-    square m3 $xb $y 0.5
-    square via4 $xb $y 0.3
-    square via3 $xb $y 0.3
-    tap gnd $row $xb $y
-
-    return [list [expr {$x + $left}] [expr {$xb + 0.5}] [expr {$y + $bottom}] [expr {$yt + 0.95}]]
-}
-
-# a row places its devices left to right and returns the top of its pads
-set right_edge 0.0
-
-proc row {number base devices} {
-    global device_gap right_edge
-    set x 0.0
-    set high $base
-    set previous ""
-    foreach device $devices {
-        set kind [lindex $device 0]
-        if {$previous ne ""} {
-            set x [expr {$x + max([dict get $device_gap $kind], [dict get $device_gap $previous])}]
-        }
-        lassign [$kind {*}[lrange $device 1 end] $number $x $base] x1 x2 y1 y2
-        set high [expr {max($high, $y2)}]
-        set x $x2
-        set previous $kind
-    }
-    set x [expr {$x + 1.5}]
-    set right_edge [expr {max($right_edge, $x)}]
-    return $high
-}
-
-# gm: pairs A and B and both sides of each interleaved in common centroid
-proc gm_devices {} {
-    global gm_side gm_npn
-    set sides {
-        ap {QA ia_n inp ea_p} an {QA ia_p inn ea_n}
-        bp {QB ib_n inp eb_p} bn {QB ib_p inn eb_n}
-    }
-    set count [dict create ap 0 an 0 bp 0 bn 0]
-    set devices {}
-    for {set group 0} {$group < $gm_side / 2} {incr group} {
-        foreach side {ap bn an bp bp an bn ap} {
-            lassign [dict get $sides $side] prefix collector base emitter
-            dict incr count $side
-            set index [dict get $count $side]
-            if {[string index $side 1] eq "p"} {
-                incr index $gm_side
-            }
-            lappend devices [list npn_device gm_$prefix$index $gm_npn [list C $collector B $base E $emitter]]
-        }
-    }
-    return $devices
-}
-
-proc gm_resistors {} {
-    global termination degeneration gm_tail
-    return [list \
-        [list rsil_device gm_RTAP $gm_tail {R1 ea_p R2 gnd}] \
-        [list rsil_device gm_RTBP $gm_tail {R1 eb_p R2 gnd}] \
-        [list rsil_device gm_RTP $termination {R1 inp R2 vcmi}] \
-        [list rsil_device gm_RDA $degeneration {R1 ea_p R2 ea_n}] \
-        [list rsil_device gm_RDB $degeneration {R1 eb_p R2 eb_n}] \
-        [list rsil_device gm_RTN $termination {R1 inn R2 vcmi}] \
-        [list rsil_device gm_RTBN $gm_tail {R1 eb_n R2 gnd}] \
-        [list rsil_device gm_RTAN $gm_tail {R1 ea_n R2 gnd}]]
-}
-
-# switch: the x_p half mirrors the x_n half
-proc quad_devices {} {
-    global quad_npn quad_copies
-    set quads {
-        QA2 {C vcc B trka_n E ia_p} QA1 {C x_p B trka_p E ia_p}
-        QB3 {C x_p B trkb_p E ib_n} QB4 {C vcc B trkb_n E ib_n}
-        QB2 {C vcc B trkb_n E ib_p} QB1 {C x_n B trkb_p E ib_p}
-        QA3 {C x_n B trka_p E ia_n} QA4 {C vcc B trka_n E ia_n}
-    }
-    set devices {}
-    foreach {name terminals} $quads {
-        for {set copy 1} {$copy <= $quad_copies} {incr copy} {
-            set label [expr {$quad_copies > 1 ? "switch_${name}_$copy" : "switch_$name"}]
-            lappend devices [list npn_device $label $quad_npn $terminals]
-        }
-    }
-    return $devices
+    set pin_at($name,C1) [list $x $yt]
+    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
 }
 
 # a row of count units a side with both centroids at its middle: ABBA for an even count; for an odd
@@ -562,315 +439,464 @@ proc choose {items count} {
     return $result
 }
 
-# integration capacitors in common centroid, with a grounded dummy at each end
-proc cap_devices {} {
-    global cap_unit cap_side
-    set devices [list [list cap_device integrator_CD1 $cap_unit gnd]]
-    set count [dict create p 0 n 0 d 1]
-    foreach side [centroid_order $cap_side] {
-        dict incr count $side
-        set name [string toupper "C$side"][dict get $count $side]
-        set net [expr {$side eq "d" ? "gnd" : "x_$side"}]
-        lappend devices [list cap_device integrator_$name $cap_unit $net]
-    }
-    lappend devices [list cap_device integrator_CD[expr {[dict get $count d] + 1}] $cap_unit gnd]
-    return $devices
-}
-
-# integration node devices: reset switches, then the clamps flanking the followers
-proc touches_x {terminals} {
-    return [expr {"x_p" in [dict values $terminals] || "x_n" in [dict values $terminals]}]
-}
-
-proc integrator_x_devices {} {
-    global integrator_npn integrator_mos follower_npn follower_side
-    set devices {}
-    foreach {name kind size terminals} $integrator_mos {
-        if {[touches_x $terminals]} {
-            lappend devices [list mos_device integrator_$name $kind $size $terminals]
-        }
-    }
-    set clamps {}
-    foreach {name size terminals} $integrator_npn {
-        if {[touches_x $terminals]} {
-            lappend clamps [list npn_device integrator_$name $size $terminals]
-        }
-    }
-    lappend devices {*}[lrange $clamps 0 0]
-    if {$follower_side % 2} {
-        error "follower_side must be even, so that the followers need no dummy"
-    }
-    set count [dict create p 0 n 0]
-    foreach side [centroid_order $follower_side] {
-        dict incr count $side
-        set name [string toupper "QF$side"][dict get $count $side]
-        lappend devices [list npn_device integrator_$name $follower_npn [list C vcc B x_$side E out$side]]
-    }
-    return [concat $devices [lrange $clamps 1 end]]
-}
-
-# the devices on the reset gate come first, next to the gate's spine, because every fF on the
-# gate slows the reset
-proc integrator_other_devices {} {
-    global integrator_npn integrator_mos
-    set first {}
-    set rest {}
-    foreach {name size terminals} $integrator_npn {
-        if {![touches_x $terminals]} {
-            set device [list npn_device integrator_$name $size $terminals]
-            if {"gate" in [dict values $terminals]} {lappend first $device} else {lappend rest $device}
-        }
-    }
-    foreach {name kind size terminals} $integrator_mos {
-        if {![touches_x $terminals]} {
-            set device [list mos_device integrator_$name $kind $size $terminals]
-            if {"gate" in [dict values $terminals]} {lappend first $device} else {lappend rest $device}
-        }
-    }
-    return [concat $first $rest]
-}
-
-# resistors longer than rsil_across lie along a row of their own on top
-proc integrator_rsil_devices {} {
-    global integrator_rsil rsil_across
-    set devices {}
-    foreach {name size terminals} $integrator_rsil {
-        if {[lindex $size 1] <= $rsil_across} {
-            lappend devices [list rsil_device integrator_$name $size $terminals]
-        }
-    }
-    return $devices
-}
-
-proc integrator_long_rsil_devices {} {
-    global integrator_rsil rsil_across
-    set devices {}
-    foreach {name size terminals} $integrator_rsil {
-        if {[lindex $size 1] > $rsil_across} {
-            lappend devices [list rsil_device integrator_$name $size $terminals]
-        }
-    }
-    return $devices
-}
-
-# tracks: a net gets one metal4 track in each track group it reaches, and a net with more
-# than one track runs on a metal5 spine that joins them
-proc net_rank {net} {
-    global net_order supplies
-    set rank [lsearch -exact $net_order $net]
-    if {[lsearch -exact $supplies $net] >= 0} {
-        return [expr {[llength $net_order] + 1}]
-    }
-    return [expr {$rank < 0 ? [llength $net_order] : $rank}]
-}
-
-proc by_rank {a b} {
-    set difference [expr {[net_rank $a] - [net_rank $b]}]
-    return [expr {$difference != 0 ? $difference : [string compare $a $b]}]
-}
-
-proc width_of {net signal supply} {
-    global supplies
-    return [expr {[lsearch -exact $supplies $net] >= 0 ? $supply : $signal}]
-}
-
-proc device_nets {device} {
-    lassign $device kind name
-    if {$kind eq "cap_device"} {
-        return [list [lindex $device 3] gnd]
-    }
-    return [dict values [lindex $device end]]
-}
-
-proc channel {number bottom} {
-    global track_width supply_track_width track_space quiet_space quiet_nets track_at group_nets group_order
-    set y $bottom
-    foreach group [list [expr {2 * $number}] [expr {2 * $number + 1}]] {
-        set nets [expr {[dict exists $group_nets $group] ? [dict get $group_nets $group] : {}}]
-        if {[dict exists $group_order $group]} {
-            set nets [dict get $group_order $group]
-        } else {
-            set nets [lsort -command by_rank $nets]
-        }
-        foreach net $nets {
-            set width [width_of $net $track_width $supply_track_width]
-            set space [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : $track_space}]
-            set y [expr {$y + $space}]
-            set track_at($group,$net) [expr {$y + $width / 2.0}]
-            set y [expr {$y + $width + $space}]
-        }
-    }
-    return $y
-}
-
-proc draw_wiring {} {
-    global taps track_at ports right_edge spine_width supply_spine_width spine_space left_nets quiet_nets quiet_space supplies
-    global stub_width supply_stub_width track_width supply_track_width cut
-
-    # track groups each net reaches
-    set channels_of [dict create]
-    foreach tap $taps {
-        lassign $tap net row
-        if {![dict exists $channels_of $net] || [lsearch -exact [dict get $channels_of $net] $row] < 0} {
-            dict lappend channels_of $net $row
-        }
-    }
-
-    # one spine for each net with more than one track: at the left edge for the nets kept short,
-    # at the right edge for the supplies, at the nearer edge for the rest
-    set spine_x [dict create]
-    set right [expr {$right_edge + $spine_space}]
-    set left [expr {-2 * $spine_space}]
-    foreach net [lsort -command by_rank [dict keys $channels_of]] {
-        if {[llength [dict get $channels_of $net]] == 1} {
-            continue
-        }
-        set width [width_of $net $spine_width $supply_spine_width]
-        set xs [lmap tap $taps {expr {[lindex $tap 0] eq $net ? [lindex $tap 2] : [continue]}}]
-        set nearer_left [expr {[tcl::mathfunc::min {*}$xs] < $right_edge - [tcl::mathfunc::max {*}$xs]}]
-        if {[lsearch -exact $left_nets $net] >= 0 || ($nearer_left && [lsearch -exact $supplies $net] < 0)} {
-            set space [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : $spine_space}]
-            set left [expr {$left - $space}]
-            dict set spine_x $net [expr {$left - $width / 2.0}]
-            set left [expr {$left - $width - $space}]
-        } else {
-            dict set spine_x $net [expr {$right + $width / 2.0}]
-            set right [expr {$right + $width + $spine_space}]
-        }
-    }
-
-    # stubs up to the tracks
-    set span [dict create]
-    foreach tap $taps {
-        lassign $tap net row xt yt
-        set y $track_at($row,$net)
-        set width [width_of $net $stub_width $supply_stub_width]
-        set half [expr {$width / 2.0}]
-        rect m3 [expr {$xt - $half}] [expr {min($yt, $y) - $half}] [expr {$xt + $half}] [expr {max($yt, $y) + $half}]
-        square via3 $xt $y $width
-        set key $row,$net
-        if {[dict exists $span $key]} {
-            lassign [dict get $span $key] low high
-            dict set span $key [list [expr {min($low, $xt)}] [expr {max($high, $xt)}]]
-        } else {
-            dict set span $key [list $xt $xt]
-        }
-    }
-
-    # stubs of one net that meet their track side by side are joined, so that no notch is left
-    foreach key [dict keys $span] {
-        lassign [split $key ,] group net
-        set half [expr {[width_of $net $stub_width $supply_stub_width] / 2.0}]
-        set xs [lsort -real -unique [lmap tap $taps {
-            expr {[lindex $tap 0] eq $net && [lindex $tap 1] == $group ? [lindex $tap 2] : [continue]}}]]
-        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-            if {$right - $left < 4 * $half + 0.3} {
-                set y $track_at($key)
-                rect m3 $left [expr {$y - $half}] $right [expr {$y + $half}]
-            }
-        }
-    }
-
-    # tracks, led to their spines
-    dict for {key extent} $span {
-        lassign [split $key ,] row net
-        lassign $extent low high
-        set y $track_at($key)
-        set width [width_of $net $track_width $supply_track_width]
-        set half [expr {$width / 2.0}]
-        if {[dict exists $spine_x $net]} {
-            set xs [dict get $spine_x $net]
-            set spine_half [expr {[width_of $net $spine_width $supply_spine_width] / 2.0}]
-            set low [expr {min($low, $xs - $spine_half + $half)}]
-            set high [expr {max($high, $xs + $spine_half - $half)}]
-            square via4 $xs $y [expr {min($width, 2 * $spine_half)}]
-        }
-        rect m4 [expr {$low - $half}] [expr {$y - $half}] [expr {$high + $half}] [expr {$y + $half}]
-    }
-
-    # spines, with the labels on them
-    dict for {net xs} $spine_x {
-        set low 1e9
-        set high -1e9
-        foreach row [dict get $channels_of $net] {
-            set low [expr {min($low, $track_at($row,$net))}]
-            set high [expr {max($high, $track_at($row,$net))}]
-        }
-        set half [expr {[width_of $net $spine_width $supply_spine_width] / 2.0}]
-        set high [expr {max($high, $low + 2.0)}]
-        rect m5 [expr {$xs - $half}] [expr {$low - $half}] [expr {$xs + $half}] [expr {$high + $half}]
-        box [snap [expr {$xs - $half}]]um [snap [expr {$high - 0.5}]]um [snap [expr {$xs + $half}]]um [snap [expr {$high + $half}]]um
-        label $net c metal5
-        if {[lsearch -exact $ports $net] >= 0} {
-            port make
-        }
-    }
-
-    # nets without a spine are labelled on their track; inner nets are labelled too,
-    # so that every net can be probed by its schematic name
-    dict for {key extent} $span {
-        lassign [split $key ,] row net
-        if {[dict exists $spine_x $net]} {
-            continue
-        }
-        set x [lindex $extent 0]
-        set y $track_at($key)
-        box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-        label $net c metal4
-        if {[lsearch -exact $ports $net] >= 0} {
-            port make
-        }
-    }
-}
-
 # build
 drc off
-
-set rows {
-    1 gm_resistors
-    2 gm_devices
-    3 quad_devices
-    4 cap_devices
-    5 integrator_x_devices
-    6 integrator_other_devices
-    7 integrator_rsil_devices
-    8 integrator_long_rsil_devices
-}
-
-# a trial placement gives the stub positions that decide which channels merge their groups
-set merged [dict create]
-set target trial
-load trial
-dict for {number devices} $rows {
-    row $number 0.0 [$devices]
-}
-merge_channels
-puts "channels with one track group: [dict keys $merged]"
-set taps {}
-set right_edge 0.0
-set target core
 load core
-box 0 0 0 0
 
-# nets of each track group
-set group_nets [dict create]
-dict for {number devices} $rows {
-    foreach device [$devices] {
-        foreach net [device_nets $device] {
-            set group [group_of $net $number]
-            if {![dict exists $group_nets $group] || [lsearch -exact [dict get $group_nets $group] $net] < 0} {
-                dict lappend group_nets $group $net
-            }
+set npn_pitch [expr {6.7 + $npn_gap}]
+proc column {side k} {
+    global centre_gap npn_pitch
+    return [expr {($side eq "p" ? -1 : 1) * ($centre_gap / 2.0 + ($k + 0.5) * $npn_pitch)}]
+}
+set half_width [expr {$centre_gap / 2.0 + 2 * $gm_side / 2 * $npn_pitch}]
+
+# gm: two rows, the lower one flipped so that both rows face one shared set of base and emitter
+# lines; each row half holds an ABBA of one side of pair A and one side of pair B, and the
+# lower row holds the other sides, so that all four centroids meet on the axis
+set rows_of_sides {
+    upper {p {an bp} n {ap bn}}
+    lower {p {ap bn} n {an bp}}
+}
+set count [dict create an 0 ap 0 bn 0 bp 0]
+set gm_rows [dict create upper {} lower {}]
+foreach row {upper lower} {
+    foreach side {p n} {
+        lassign [dict get $rows_of_sides $row $side] first second
+        for {set k 0} {$k < $gm_side} {incr k} {
+            set kind [expr {$k % 4 == 0 || $k % 4 == 3 ? $first : $second}]
+            lassign [dict get $gm_sides $kind] pair offset collector base emitter
+            dict incr count $kind
+            set name gm_$pair[expr {$offset - 1 + [dict get $count $kind]}]
+            dict set gm_rows $row $name [list [column $side $k] C $collector B $base E $emitter]
         }
     }
 }
 
-set base 0.0
-dict for {number devices} $rows {
-    set top [row $number $base [$devices]]
-    set base [expr {[channel $number [expr {$top + $channel_margin}]] + $channel_margin}]
+# heights of the gm and switch part, from the bottom
+set y_collectors 2.0
+set collector_lines {ia_p ia_n ib_n ib_p}
+set y_lower [expr {$y_collectors + [llength $collector_lines] * $quiet_pitch}]
+set npn_height 7.11
+set y_shared [expr {$y_lower + $npn_height + 0.8}]
+set shared_lines {inp inn ea_p ea_n eb_p eb_n}
+set y_upper [expr {$y_shared + [llength $shared_lines] * $line_pitch + 0.5}]
+set y_emitters [expr {$y_upper + $npn_height + 0.8}]
+set y_quads [expr {$y_emitters + 2 * $quiet_pitch + 4 * $quiet_pitch + 0.3}]
+
+dict for {row devices} $gm_rows {
+    dict for {name device} $devices {
+        npn $name $gm_npn [lindex $device 0] [expr {$row eq "upper" ? $y_upper : $y_lower}] [expr {$row eq "lower"}]
+    }
 }
-draw_wiring
+
+# switch: quad A and B of the x_p half, each doubled, mirrored into the x_n half;
+# the devices on x sit next to the axis
+set quad_order {QA1 QB3 QB3 QA1 QA2 QB4 QB4 QA2}
+set quad_mirror {QA1 QA3 QB3 QB1 QA2 QA4 QB4 QB2}
+set copies [dict create]
+set quad_devices [dict create]
+foreach side {p n} {
+    for {set k 0} {$k < 2 * $quad_copies * 2} {incr k} {
+        set quad [lindex $quad_order $k]
+        if {$side eq "n"} {
+            set quad [dict get $quad_mirror $quad]
+        }
+        dict incr copies $quad
+        set name switch_${quad}_[dict get $copies $quad]
+        npn $name $quad_npn [column $side $k] $y_quads
+        dict set quad_devices $name [dict get $quads $quad]
+    }
+}
+
+# nets of a row's terminals, collected into pad lists
+proc terminals {devices net {side ""}} {
+    set names {}
+    dict for {name device} $devices {
+        foreach {terminal value} [lrange $device end-5 end] {
+            set x [lindex [pins $name.$terminal] 0 0]
+            if {$value eq $net && ($side eq "" || ($side eq "p") == ($x < 0))} {
+                lappend names $name.$terminal
+            }
+        }
+    }
+    return [pins {*}$names]
+}
+
+# gm resistors stand at the outer ends of the gm rows; R1 is the upper head
+set gm_resistors {
+    p {RDA {degeneration ea_p ea_n} RTAP {gm_tail ea_p gnd} RTBP {gm_tail eb_p gnd}
+       RTP {termination inp vcmi} RTN {termination inn vcmi}}
+    n {RDB {degeneration eb_p eb_n} RTAN {gm_tail ea_n gnd} RTBN {gm_tail eb_n gnd}}
+}
+set y_middle [expr {($y_lower + $y_upper + $npn_height) / 2.0}]
+set resistor_nets [dict create]
+dict for {side resistors} $gm_resistors {
+    set sign [expr {$side eq "p" ? -1 : 1}]
+    set x [expr {$half_width + 0.6}]
+    foreach {name setting} $resistors {
+        lassign $setting size high low
+        set width [lindex [set $size] 0]
+        set x [expr {$x + $width / 2.0 + 0.9}]
+        resistor gm_$name [concat [set $size] 1] [expr {$sign * $x}] $y_middle
+        set x [expr {$x + $width / 2.0}]
+        dict lappend resistor_nets $high gm_$name.R1
+        dict lappend resistor_nets $low gm_$name.R2
+    }
+    set edge($side) [expr {$x + 1.0}]
+}
+proc resistor_pins {net {side ""}} {
+    global resistor_nets
+    if {![dict exists $resistor_nets $net]} {
+        return {}
+    }
+    set result {}
+    foreach pin [pins {*}[dict get $resistor_nets $net]] {
+        if {$side eq "" || ($side eq "p") == ([lindex $pin 0] < 0)} {
+            lappend result $pin
+        }
+    }
+    return $result
+}
+
+# shared base and emitter lines between the gm rows
+foreach net $shared_lines {
+    set y [expr {$y_shared + [lsearch $shared_lines $net] * $line_pitch}]
+    bus $net $y [concat [terminals [dict get $gm_rows lower] $net] [terminals [dict get $gm_rows upper] $net] \
+        [resistor_pins $net]]
+    if {$net in {inp inn}} {
+        label_port $net metal4 0 $y
+    }
+}
+
+# collectors of the lower row run under it to the axis and rise there to the quads' emitter lines
+# of their own half, which the upper row's collectors reach directly
+set risers {ia_p -0.6 ib_n -1.5 ia_n 0.6 ib_p 1.5}
+foreach net $collector_lines {
+    set y [expr {$y_collectors + [lsearch $collector_lines $net] * $quiet_pitch}]
+    set x [dict get $risers $net]
+    set side [expr {$x < 0 ? "p" : "n"}]
+    bus $net $y [terminals [dict get $gm_rows lower] $net] $x
+    set y_top [expr {$y_emitters + ($net in {ib_n ib_p}) * $quiet_pitch}]
+    stack $x $y 4 5
+    wire m5 $x $y $x $y_top
+    stack $x $y_top 4 5
+    bus $net $y_top [concat [terminals [dict get $gm_rows upper] $net] [terminals $quad_devices $net]] $x
+}
+
+# quad bases
+set trk_lines {trka_p trka_n trkb_p trkb_n}
+foreach net $trk_lines {
+    set y [expr {$y_emitters + (2 + [lsearch $trk_lines $net]) * $quiet_pitch}]
+    bus $net $y [terminals $quad_devices $net]
+    label_port $net metal4 [expr {[lindex [terminals $quad_devices $net] 0 0]}] $y
+}
+
+# gm tails and terminations under the collector lines
+set y_gnd_gm 0.3
+foreach side {p n} {
+    supply_bus gnd $y_gnd_gm [resistor_pins gnd $side] $side
+}
+bus vcmi [expr {$y_gnd_gm + $line_pitch}] [resistor_pins vcmi]
+label_port vcmi metal4 [expr {([lindex [resistor_pins vcmi] 0 0] + [lindex [resistor_pins vcmi] 1 0]) / 2.0}] [expr {$y_gnd_gm + $line_pitch}]
+
+# integration nodes: metal4 lines over the quads for the quad collectors, the cap_cmim units and
+# the node switches, with gnd between x_p and x_n; the cap_cmim units sit over them with the
+# across switch in their middle and a node switch at each end
+set y_nodes [expr {$y_quads + $npn_height + 0.8}]
+set node_lines {vcc x_p gnd x_n}
+proc node_y {net} {
+    global y_nodes node_lines quiet_pitch
+    return [expr {$y_nodes + [lsearch $node_lines $net] * $quiet_pitch}]
+}
+set y_caps [expr {[node_y x_n] + 0.9 + 4.8}]
+set y_switches [expr {$y_caps - 3.5}]
+
+set places [concat d [lmap place [centroid_order $cap_side] {expr {$place eq "d" ? "s" : $place}}] d]
+set cap_pitch 7.6
+set count [dict create p 0 n 0 d 0]
+set cap_pins [dict create x_p {} x_n {}]
+foreach place $places index [lsearch -all $places *] {
+    set x [expr {($index - ([llength $places] - 1) / 2.0) * $cap_pitch}]
+    if {$place eq "s"} {
+        continue
+    }
+    dict incr count $place
+    set name integrator_[string toupper C$place][dict get $count $place]
+    cap $name $x $y_caps
+    if {$place eq "d"} {
+        # a dummy's top plate is tied to its own bottom plate
+        wire m5 $x [lindex [pins $name.C1] 0 1] $x [expr {$y_caps - 3.0}] 0.9
+    } else {
+        dict lappend cap_pins x_$place {*}[pins $name.C1]
+    }
+}
+
+# bottom plates joined on metal5 on each side of the across switch, down to gnd at the ends
+set cap_edge [expr {([llength $places] - 1) / 2.0 * $cap_pitch + 3.5}]
+set cap_inner [expr {$cap_pitch - 3.5}]
+set cap_ground {}
+foreach sign {-1 1} {
+    rect m5 [expr {$sign * $cap_edge}] [expr {$y_caps - 3.5}] [expr {$sign * $cap_inner}] [expr {$y_caps + 3.5}]
+    lappend cap_ground [list [expr {$sign * ($cap_edge - 0.6)}] [expr {$y_caps - 3.1}]]
+}
+
+foreach {name kind size terminals} $integrator_mos {
+    dict set mos_of $name [list $kind $size $terminals]
+}
+foreach {name size terminals} $integrator_npn {
+    dict set npn_of $name [list $size $terminals]
+}
+foreach {name size terminals} $integrator_rsil {
+    dict set rsil_of $name [list $size $terminals]
+}
+proc mos_device {name x y} {
+    global mos_of pin_at
+    lassign [dict get $mos_of $name] kind size terminals
+    set extent [mos integrator_$name $kind $size $x $y]
+    foreach {terminal net} $terminals {
+        set pin_at($name,$terminal) $pin_at(integrator_$name,$terminal)
+    }
+    return $extent
+}
+set switch_top 0
+foreach {name sign} {MRP -1 MRN 1 MRA 0} {
+    lassign [dict get $mos_of $name] kind size
+    set x [expr {$sign == 0 ? 0 : $sign * ($cap_edge + 1.0 + 5.0)}]
+    lassign [mos_device $name $x $y_switches] left right height
+    set switch_top [expr {max($switch_top, $y_switches + $height)}]
+}
+
+foreach side {p n} {
+    set net x_$side
+    set pads [concat [terminals $quad_devices $net] [dict get $cap_pins $net]]
+    foreach {name terminals} {MRP {D x_p} MRN {D x_n} MRA {S x_p D x_n}} {
+        foreach {terminal value} $terminals {
+            if {$value eq $net} {
+                lappend pads {*}[pins $name.$terminal]
+            }
+        }
+    }
+    set riser [expr {($side eq "p" ? -1 : 1) * ($cap_edge + 0.5)}]
+    bus $net [node_y $net] $pads $riser
+    set x_riser($side) $riser
+}
+supply_bus vcc [node_y vcc] [concat [terminals $quad_devices vcc] [pins MRP.S MRP.B MRN.S MRN.B MRA.B]] {p n}
+supply_bus gnd [node_y gnd] $cap_ground {p n}
+
+
+# followers: four a side under and four over one shared line pair, the lower row flipped, so
+# that all bases meet on one x line and all emitters on one out line; the clamp sits beside the
+# lower row with its base tied to its collector
+set y_gate [expr {max($y_caps + 3.5, $switch_top) + 0.8}]
+set y_followers [expr {$y_gate + 2 * $quiet_pitch + 0.6}]
+set follower_pitch [expr {7.74 + $npn_gap}]
+proc follower_column {side k} {
+    global centre_gap follower_pitch
+    return [expr {($side eq "p" ? -1 : 1) * ($centre_gap / 2.0 + ($k + 0.5) * $follower_pitch)}]
+}
+set y_node_top [expr {$y_followers + 7.2 + 0.8}]
+set y_out [expr {$y_node_top + $quiet_pitch}]
+set y_upper_followers [expr {$y_out + 0.8}]
+set followers [dict create lower {} upper {}]
+foreach side {p n} {
+    set net x_$side
+    set count 0
+    foreach row {lower upper} {
+        for {set k 0} {$k < $follower_side / 2} {incr k} {
+            set name integrator_QF$side[incr count]
+            npn $name $follower_npn [follower_column $side $k] \
+                [expr {$row eq "lower" ? $y_followers : $y_upper_followers}] [expr {$row eq "lower"}]
+            dict set followers $row $name [list C vcc B $net E out$side]
+        }
+    }
+    set clamp [expr {$side eq "p" ? "QCP" : "QCN"}]
+    set x [expr {[follower_column $side 3] + ($side eq "p" ? -1 : 1) * (3.87 + 1.2 + 3.35)}]
+    npn integrator_$clamp {npn13G2 1 0.9} $x $y_followers 1
+    tie integrator_$clamp
+    dict set followers lower integrator_$clamp [list C vcc B vcc E $net]
+}
+
+# x rises from the line over the quads to the line between the follower rows, out from there
+# beside the followers to the top
+set both_rows [dict merge [dict get $followers lower] [dict get $followers upper]]
+foreach side {p n} {
+    set sign [expr {$side eq "p" ? -1 : 1}]
+    set x $x_riser($side)
+    stack $x [node_y x_$side] 4 5
+    wire m5 $x [node_y x_$side] $x $y_node_top
+    stack $x $y_node_top 4 5
+    bus x_$side $y_node_top [terminals $both_rows x_$side $side] $x
+    set out_riser($side) [expr {$sign * (abs([follower_column $side 3]) + 3.87 + 0.7)}]
+    bus out$side $y_out [terminals $both_rows out$side $side] $out_riser($side)
+}
+
+
+# follower tails on top, their bases on vbn under them and their collectors with the tail
+# resistors on lines over them; out rises beside the followers to the top edge
+set y_top_vcc [expr {$y_upper_followers + 7.2 + 0.8}]
+set y_vbn [expr {$y_top_vcc + $quiet_pitch}]
+set y_tails [expr {$y_vbn + 0.8}]
+set tails [dict create]
+foreach side {p n} {
+    set sign [expr {$side eq "p" ? -1 : 1}]
+    set tail [expr {$side eq "p" ? "QTP" : "QTN"}]
+    set load [expr {$side eq "p" ? "RTP" : "RTN"}]
+    npn integrator_$tail [lindex [dict get $npn_of $tail] 0] [expr {$sign * 30.9}] $y_tails
+    dict set tails integrator_$tail [lindex [dict get $npn_of $tail] 1]
+    set height [resistor integrator_$load [lindex [dict get $rsil_of $load] 0] [expr {$sign * 21.8}] \
+        [expr {$y_tails + 5.8}]]
+    dict set tails integrator_$load [lindex [dict get $rsil_of $load] 1]
+}
+set y_out_top [expr {$y_tails + 11.8 + 0.8}]
+set y_et [expr {$y_out_top + $line_pitch}]
+set y_top_gnd [expr {$y_et + $quiet_pitch}]
+foreach side {p n} {
+    set sign [expr {$side eq "p" ? -1 : 1}]
+    set x $out_riser($side)
+    stack $x $y_out 4 5
+    wire m5 $x $y_out $x $y_out_top
+    stack $x $y_out_top 4 5
+    bus out$side $y_out_top [terminals $tails out$side] $x
+    label_port out$side metal4 [expr {$x + $sign * -0.8}] $y_out_top
+    bus et$side $y_et [concat [terminals $tails et$side] [pins integrator_R[string toupper T$side].R1]]
+    supply_bus vcc $y_top_vcc [terminals [dict get $followers upper] vcc $side] $side
+    supply_bus vcc [expr {$y_gate + $quiet_pitch}] [terminals [dict get $followers lower] vcc $side] $side
+    supply_bus gnd $y_top_gnd [resistor_pins_of integrator_R[string toupper T$side] gnd] $side
+    label_port x_$side metal4 [expr {$x_riser($side) - $sign * 1.0}] [node_y x_$side]
+}
+
+
+# reset driver and bias mirror, right of the node switches, in rows from the bottom with the lines
+# of each row pair between them; gate and vbn reach the core on risers at the block's left edge
+set x_block 50.5
+set gate_riser 48.7
+set vbn_riser 49.3
+set driver [dict create]
+proc driver_row {y devices} {
+    global x_block driver npn_of mos_of rsil_of device_box pin_at label_at
+    set x $x_block
+    set top $y
+    foreach name $devices {
+        if {[dict exists $npn_of $name]} {
+            lassign [dict get $npn_of $name] size terminals
+            set cell [npn_cell $size]
+            lassign $device_box($cell) left - right
+            set width [expr {$right - $left}]
+            set height [npn integrator_$name $size [expr {$x + $width / 2.0}] $y]
+        } elseif {[dict exists $mos_of $name]} {
+            lassign [dict get $mos_of $name] kind size terminals
+            set cell [lindex [mos_cell $kind $size] 0]
+            lassign $label_at($cell,bbox) left bottom right top
+            set width [expr {$right - $left + 0.6}]
+            set height [expr {$top - $bottom}]
+            mos integrator_$name $kind $size [expr {$x + $width / 2.0}] $y
+        } else {
+            lassign [dict get $rsil_of $name] size terminals
+            lassign $size w l segments
+            set width [expr {$segments * ($w + 0.18)}]
+            set height [expr {$l / $segments + 0.8}]
+            resistor integrator_$name $size [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+        }
+        if {$name in {QCL QPC}} {
+            tie integrator_$name
+        }
+        foreach {terminal net} $terminals {
+            set pin_at($name,$terminal) $pin_at(integrator_$name,$terminal)
+        }
+        dict set driver $name $terminals
+        set x [expr {$x + $width + 1.2}]
+        set top [expr {max($top, $y + $height)}]
+    }
+    return $top
+}
+proc driver_pins {names net} {
+    global driver pin_at
+    set result {}
+    foreach name $names {
+        foreach {terminal value} [dict get $driver $name] {
+            if {$value eq $net && !($name in {QCL QPC} && $terminal eq "B")} {
+                lappend result $pin_at($name,$terminal)
+            }
+        }
+    }
+    return $result
+}
+
+set y_driver_gnd [expr {[node_y x_n] + $quiet_pitch}]
+set y [driver_row [expr {$y_driver_gnd + 0.8}] {MNT MN1}]
+set driver_lines {tail md rst_n rst_p}
+set y_tail [expr {$y + 0.8}]
+set y [driver_row [expr {$y_tail + 3 * $line_pitch + 0.6}] {QSA QSB}]
+set switch_lines {gate pg cl}
+set y_switch [expr {$y + 0.8}]
+set y [driver_row [expr {$y_switch + 2 * $line_pitch + 0.6}] {MU RLOAD RPG RCL QCL QPC}]
+set y_driver_vcc [expr {$y + 0.8}]
+set y [driver_row [expr {$y_driver_vcc + 0.6}] {MM1 MM2 RDROP RREF}]
+set mirror_lines {pm pd md sref gnd vbn}
+set y_mirror [expr {$y + 0.8}]
+set y [driver_row [expr {$y_mirror + 5 * $line_pitch + 0.6}] {QREF}]
+set driver_top $y
+set driver_right [expr {$x_block + 52.0}]
+
+# the reference's collector comes round its right side to the mirror lines under it
+lassign [lindex [pins QREF.C] 0] xc yc
+set x_jog [expr {$xc + 4.6}]
+wire m3 $xc $yc $x_jog $yc
+wire m3 $x_jog $yc $x_jog [expr {$y_mirror + 5 * $line_pitch + 0.3}]
+set reference_collector [list $x_jog [expr {$y_mirror + 5 * $line_pitch + 0.3}]]
+
+set all [dict keys $driver]
+supply_bus gnd $y_driver_gnd [driver_pins {MNT MN1} gnd] n
+foreach net $driver_lines {
+    set y [expr {$y_tail + [lsearch $driver_lines $net] * $line_pitch}]
+    bus $net $y [driver_pins {MNT MN1 QSA QSB} $net] [expr {$net eq "md" ? $driver_right : {}}]
+    if {$net in {rst_p rst_n}} {
+        label_port $net metal4 [lindex [driver_pins {QSA QSB} $net] 0 0] $y
+    }
+}
+foreach net $switch_lines {
+    set y [expr {$y_switch + [lsearch $switch_lines $net] * $line_pitch}]
+    bus $net $y [driver_pins {QSA QSB MU RLOAD RPG RCL QCL QPC} $net] [expr {$net eq "gate" ? $gate_riser : {}}]
+}
+supply_bus vcc $y_driver_vcc [driver_pins {MU RLOAD RPG QCL QPC MM1 MM2} vcc] n
+foreach net $mirror_lines {
+    set y [expr {$y_mirror + [lsearch $mirror_lines $net] * $line_pitch}]
+    set pads [driver_pins {MM1 MM2 RDROP RREF QREF} $net]
+    if {$net eq "pm"} {
+        lappend pads $reference_collector
+    }
+    switch $net {
+        gnd {supply_bus gnd $y $pads n}
+        md {bus md $y $pads $driver_right}
+        vbn {bus vbn $y $pads $vbn_riser}
+        default {bus $net $y $pads}
+    }
+}
+set y_md_low [expr {$y_tail + $line_pitch}]
+set y_md_high [expr {$y_mirror + 2 * $line_pitch}]
+stack $driver_right $y_md_low 4 5
+wire m5 $driver_right $y_md_low $driver_right $y_md_high
+stack $driver_right $y_md_high 4 5
+
+# gate joins the node switches on a line over the capacitors, vbn the follower tails
+bus gate $y_gate [pins MRP.G MRA.G MRN.G] $gate_riser
+foreach {riser y1 y2} [list $gate_riser $y_gate $y_switch $vbn_riser $y_vbn [expr {$y_mirror + 5 * $line_pitch}]] {
+    stack $riser $y1 4 5
+    wire m5 $riser $y1 $riser $y2
+    stack $riser $y2 4 5
+}
+label_port gate metal4 0 $y_gate
+bus vbn $y_vbn [concat [pins integrator_QTP.B integrator_QTN.B]] $vbn_riser
+label_port vbn metal4 0 $y_vbn
+
+# supply risers
+foreach sign {-1 1} {
+    wire m5 [expr {$sign * $vcc_riser}] $y_nodes [expr {$sign * $vcc_riser}] [expr {max($y_top_vcc, $y_driver_vcc)}] 0.6
+    wire m5 [expr {$sign * $gnd_riser}] $y_gnd_gm [expr {$sign * $gnd_riser}] [expr {max($y_top_gnd, $y_mirror + 4 * $line_pitch)}] 0.6
+}
+label_port vcc metal5 $vcc_riser $y_top_vcc
+label_port gnd metal5 $gnd_riser $y_top_gnd
+puts "heights: nodes $y_nodes gate $y_gate vbn $y_vbn top $y_top_gnd driver $driver_top"
 
 gds write $output
 puts "core written to $output"
