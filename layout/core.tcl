@@ -24,7 +24,7 @@ set cap_unit {5.8 5.8}
 set cap_side 3
 
 # integrator devices: name, kind, size and terminals
-# npn size is {model Nx le}, mos {W L fingers}, rsil {w l segments}
+# npn size is {model Nx le}, rsil {w l segments}
 set integrator_npn {
     QCP  {npn13G2 1 0.9}   {C vcc B vcc E x_p}
     QCN  {npn13G2 1 0.9}   {C vcc B vcc E x_n}
@@ -39,24 +39,25 @@ set integrator_npn {
 set follower_npn {npn13G2v 1 1.0}
 set follower_side 8
 
+# mos size is {W L fingers contact-cover-%}
 set integrator_mos {
-    MRP pmos {112 0.13 8}  {D x_p G gate S vcc B vcc}
-    MRA pmos {40 0.13 4}   {D x_n G gate S x_p B vcc}
-    MRN pmos {112 0.13 8}  {D x_n G gate S vcc B vcc}
-    MU  pmos {80 0.13 8}   {D gate G pg S vcc B vcc}
-    MM1 pmos {40 0.5 4}    {D pm G pm S vcc B vcc}
-    MM2 pmos {40 0.5 4}    {D pd G pm S vcc B vcc}
-    MN1 nmos {4 0.13 1}    {D md G md S gnd B gnd}
-    MNT nmos {160 0.13 40} {D tail G md S gnd B gnd}
+    MRP pmos {112 0.13 12 40}  {D x_p G gate S vcc B vcc}
+    MRA pmos {40 0.13 5 40}    {D x_n G gate S x_p B vcc}
+    MRN pmos {112 0.13 12 40}  {D x_n G gate S vcc B vcc}
+    MU  pmos {80 0.13 16 30}   {D gate G pg S vcc B vcc}
+    MM1 pmos {40 0.5 8 100}    {D pm G pm S vcc B vcc}
+    MM2 pmos {40 0.5 8 100}    {D pd G pm S vcc B vcc}
+    MN1 nmos {4 0.13 1 100}    {D md G md S gnd B gnd}
+    MNT nmos {160 0.13 40 30}  {D tail G md S gnd B gnd}
 }
 
 set integrator_rsil {
-    RTP   {2 41.3 4}   {R1 etp R2 gnd}
-    RTN   {2 41.3 4}   {R1 etn R2 gnd}
-    RREF  {0.5 93 4}   {R1 sref R2 gnd}
-    RDROP {0.5 215 10} {R1 pd R2 md}
-    RLOAD {1 35 2}     {R1 vcc R2 gate}
-    RPG   {2 23 1}     {R1 vcc R2 pg}
+    RTP   {2 41.3 8}   {R1 etp R2 gnd}
+    RTN   {2 41.3 8}   {R1 etn R2 gnd}
+    RREF  {0.5 93 8}   {R1 sref R2 gnd}
+    RDROP {0.5 215 20} {R1 pd R2 md}
+    RLOAD {1 35 4}     {R1 vcc R2 gate}
+    RPG   {2 23 3}     {R1 vcc R2 pg}
     RCL   {4 8.5 2}    {R1 cl R2 gate}
 }
 
@@ -67,7 +68,7 @@ set npn_gap 0.4
 set centre_gap 4.4
 set pad 0.4
 set cut 0.2
-set line_width 0.3
+set line_width 0.4
 set line_pitch 0.65
 set quiet_pitch 1.6
 
@@ -91,6 +92,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc square {layer x y size} {
+    set x [snap $x]
+    set y [snap $y]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -225,21 +228,25 @@ proc npn {name size x y {flip 0}} {
     place $cell $name $ox $oy [expr {$flip ? "v" : ""}]
     lassign $device_pin($cell,B) - bx1 by1 bx2 by2
     lassign $device_pin($cell,C) - - cy1 - cy2
-    lassign $device_pin($cell,E) - - ey1 - ey2
+    lassign $device_pin($cell,E) - ex1 ey1 ex2 ey2
     set centre [expr {$ox + ($bx1 + $bx2) / 2.0}]
 
+    # on a wide emitter plate the base and emitter pads move apart, so that their stubs couple less
+    set spread [expr {$ex2 - $ex1 > 2.0 && $bx2 - $bx1 > 1.0 && $bx2 - $bx1 < 1.5}]
+    set hand [expr {$x > 0 ? -1 : 1}]
+    set xb [expr {$centre - 0.3 * $spread * $hand}]
     set yb [expr {$oy + $sign * ($by1 - 0.1)}]
-    rect m1 [expr {$centre - 0.19}] [expr {$oy + $sign * ($by1 - 0.29)}] [expr {$centre + 0.19}] [expr {$oy + $sign * $by2}]
-    stack $centre $yb 1 3
-    set pin_at($name,B) [list $centre $yb]
+    rect m1 [expr {$xb - 0.19}] [expr {$oy + $sign * ($by1 - 0.29)}] [expr {$xb + 0.19}] [expr {$oy + $sign * $by2}]
+    stack $xb $yb 1 3
+    set pin_at($name,B) [list $xb $yb]
 
-    set xc [expr {$centre - 0.65}]
+    set xc [expr {$centre - 0.65 * $hand}]
     set yc [expr {$oy + $sign * ($cy2 + 0.1)}]
     rect m1 [expr {$xc - 0.19}] [expr {$oy + $sign * $cy1}] [expr {$xc + 0.19}] [expr {$oy + $sign * ($cy2 + 0.29)}]
     stack $xc $yc 1 3
     set pin_at($name,C) [list $xc $yc]
 
-    set xe [expr {$centre + 0.65}]
+    set xe [expr {$centre + (0.65 + 0.3 * $spread) * $hand}]
     set ye [expr {$oy + $sign * ($ey1 + $ey2) / 2.0}]
     stack $xe $ye 2 3
     set pin_at($name,E) [list $xe $ye]
@@ -251,7 +258,7 @@ proc tie {name} {
     global pin_at
     lassign $pin_at($name,B) xb yb
     lassign $pin_at($name,C) xc yc
-    set x [expr {$xb - 1.3}]
+    set x [expr {$xb + ($xc < $xb ? -1.3 : 1.3)}]
     wire m3 $xb $yb $x $yb
     wire m3 $x $yb $x $yc
     wire m3 $x $yc $xc $yc
@@ -281,19 +288,19 @@ proc pins {args} {
 
 # a single finger is labelled D and S, several D0, S1 and on
 proc mos_cell {kind size} {
-    lassign $size width length fingers
+    lassign $size width length fingers cover
     set drain [expr {$fingers > 1 ? "D0" : "D"}]
     set source [expr {$fingers > 1 ? "S1" : "S"}]
     set cell [generated_cell sg13_lv_$kind [list w [expr {double($width) / $fingers}] l $length nf $fingers \
-        conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 100] [list $drain $source G B]]
+        conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 100 diffcov $cover] [list $drain $source G B]]
     return [list $cell $drain $source]
 }
 
 # MOS strapped on metal2: drains above the middle, sources below, the gate bars covered whole;
 # the device is centred on x with its box from y up
-proc mos {name kind size x y} {
+proc mos {name kind size x y {drains_low 0}} {
     global label_at pin_at pad cut
-    lassign $size width length fingers
+    lassign $size width length fingers cover
     set finger_width [expr {double($width) / $fingers}]
     if {$finger_width < 1.5} {
         error "$name: fingers of $finger_width um leave no room between the drain strap and the gate pad"
@@ -315,52 +322,64 @@ proc mos {name kind size x y} {
     set reach [expr {1.5 * 0.65 + $pad}]
     set ring_left [expr {min($x + $left + 0.1, $centre - $reach)}]
     set ring_right [expr {max($x + $right - 0.1, $centre + $reach)}]
-    set yd [expr {$y + $finger_width / 4.0}]
-    set ys [expr {$y - $finger_width / 4.0}]
+    set offset [expr {($drains_low ? -1 : 1) * min($finger_width / 4.0, $cover * $finger_width / 200.0 - 0.25)}]
+    set yd [expr {$y + $offset}]
+    set ys [expr {$y - $offset}]
     rect m2 $ring_left [expr {$yd - $pad / 2}] $ring_right [expr {$yd + $pad / 2}]
     rect m2 $ring_left [expr {$ys - $pad / 2}] $ring_right [expr {$ys + $pad / 2}]
     for {set i 0} {$i <= $fingers} {incr i} {
         square via1 [expr {$x + $x0 + $i * $pitch}] [expr {$i % 2 ? $ys : $yd}] $cut
     }
 
+    # pads of gate, drain, source and bulk from the middle, mirrored in the right half; a device on
+    # the axis has its drain and source pads mirrored about its middle
+    lassign [expr {$x + $x0 + $fingers * $pitch / 2.0 == 0 ? {0 0.65 -0.65 0} : {0.325 0.975 -0.325 -0.975}}] \
+        to_gate to_drain to_source to_bulk
+    if {$centre > 0} {
+        lassign [list [expr {-$to_gate}] [expr {-$to_drain}] [expr {-$to_source}] [expr {-$to_bulk}]] \
+            to_gate to_drain to_source to_bulk
+    }
+
     # the generator's gate bars on metal2 are covered whole, so that no notch is left
-    set xg [expr {$centre + 0.325}]
+    set xg [expr {$centre + $to_gate}]
     set bar_left [expr {$x + $x0 + 0.5 * $pitch - 0.26}]
+    set bar_left [expr {min($bar_left, $xg - $pad / 2)}]
     set bar_right [expr {max($x + $x0 + ($fingers - 0.5) * $pitch + 0.26, $xg + $pad / 2)}]
     rect m2 $bar_left [expr {$y + $yg - $pad / 2}] $bar_right [expr {$y + $yg + $pad / 2}]
     rect m2 $bar_left [expr {$y - $yg - $pad / 2}] $bar_right [expr {$y - $yg + $pad / 2}]
     stack $xg [expr {$y + $yg}] 2 3
     set pin_at($name,G) [list $xg [expr {$y + $yg}]]
 
-    set xd [expr {$centre + 0.975}]
+    set xd [expr {$centre + $to_drain}]
     stack $xd $yd 2 3
     set pin_at($name,D) [list $xd $yd]
 
-    set xs [expr {$centre - 0.325}]
+    set xs [expr {$centre + $to_source}]
     stack $xs $ys 2 3
     set pin_at($name,S) [list $xs $ys]
 
     # the guard ring is too narrow for a via, so its pad sits just under it
-    set xb [expr {$centre - 0.975}]
+    set xb [expr {$centre + $to_bulk}]
     set ring [expr {$y + $yb}]
     set yb [expr {$ring - 0.25}]
     rect m1 [expr {$xb - 0.19}] [expr {$yb - 0.19}] [expr {$xb + 0.19}] $ring
-    rect m1 [expr {$xb - 0.19}] [expr {$ring - 0.16}] $centre $ring
+    rect m1 [expr {min($xb - 0.19, $centre)}] [expr {$ring - 0.16}] [expr {max($xb + 0.19, $centre)}] $ring
     stack $xb $yb 1 3
     set pin_at($name,B) [list $xb $yb]
     return [list [expr {min($x + $left, $ring_left)}] [expr {max($x + $right, $ring_right)}] [expr {$top - $bottom}]]
 }
 
 # rsil in segments side by side, joined head to head into one series resistor; the device is
-# centred on x and y, and R1 and R2 are the free heads of the first and the last segment
-proc resistor {name size x y} {
+# centred on x and y, and R1 and R2 are the free heads of the first and the last segment, on top
+# unless the resistor is drawn heads down
+proc resistor {name size x y {down 0}} {
     global label_at pin_at
     lassign $size width length segments
     set piece [expr {$length / double($segments)}]
     set cell [generated_cell rsil [list w $width l $piece nx $segments bar 0 guard 0] {}]
     place $cell $name $x $y
     set pitch [expr {$width + 0.18}]
-    set head [expr {$piece / 2.0 + 0.2}]
+    set head [expr {($down ? -1 : 1) * ($piece / 2.0 + 0.2)}]
     for {set k 0} {$k < $segments - 1} {incr k} {
         set xk [expr {$x + ($k - ($segments - 1) / 2.0) * $pitch}]
         set yk [expr {$y + ($k % 2 ? $head : -$head)}]
@@ -374,7 +393,7 @@ proc resistor {name size x y} {
     foreach end {R1 R2} {
         stack {*}$pin_at($name,$end) 2 3
     }
-    return [expr {2 * $head + 0.2}]
+    return [expr {2 * abs($head) + 0.2}]
 }
 
 # cap_cmim centred on x and y; the top plate leaves on a TopMetal1 tab under the unit to a pad on
@@ -600,10 +619,11 @@ bus vcmi [expr {$y_gnd_gm + $line_pitch}] [resistor_pins vcmi]
 label_port vcmi metal4 [expr {([lindex [resistor_pins vcmi] 0 0] + [lindex [resistor_pins vcmi] 1 0]) / 2.0}] [expr {$y_gnd_gm + $line_pitch}]
 
 # integration nodes: metal4 lines over the quads for the quad collectors, the cap_cmim units and
-# the node switches, with gnd between x_p and x_n; the cap_cmim units sit over them with the
-# across switch in their middle and a node switch at each end
+# the switches, with gnd between x_p and x_n and the outer quads' vcc beside x_p; over them the
+# switches in the middle of the cap_cmim row, the node switches beside the across switch and the
+# units in common centroid outside them. The switches' sources and wells take vcc over the row.
 set y_nodes [expr {$y_quads + $npn_height + 0.8}]
-set node_lines {vcc x_p gnd x_n}
+set node_lines {x_p gnd x_n}
 proc node_y {net} {
     global y_nodes node_lines quiet_pitch
     return [expr {$y_nodes + [lsearch $node_lines $net] * $quiet_pitch}]
@@ -611,15 +631,51 @@ proc node_y {net} {
 set y_caps [expr {[node_y x_n] + 0.9 + 4.8}]
 set y_switches [expr {$y_caps - 3.5}]
 
-set places [concat d [lmap place [centroid_order $cap_side] {expr {$place eq "d" ? "s" : $place}}] d]
+foreach {name kind size terminals} $integrator_mos {
+    dict set mos_of $name [list $kind $size $terminals]
+}
+foreach {name size terminals} $integrator_npn {
+    dict set npn_of $name [list $size $terminals]
+}
+foreach {name size terminals} $integrator_rsil {
+    dict set rsil_of $name [list $size $terminals]
+}
+proc mos_width {name} {
+    global mos_of label_at
+    lassign [dict get $mos_of $name] kind size
+    lassign $label_at([lindex [mos_cell $kind $size] 0],bbox) left - right
+    return [expr {$right - $left}]
+}
+proc mos_device {name x y} {
+    global mos_of pin_at
+    lassign [dict get $mos_of $name] kind size terminals
+    set extent [mos integrator_$name $kind $size $x $y 1]
+    foreach {terminal net} $terminals {
+        set pin_at($name,$terminal) $pin_at(integrator_$name,$terminal)
+    }
+    return $extent
+}
+set across [mos_width MRA]
+set node_switch [mos_width MRP]
+set switch_top 0
+foreach {name x} [list MRA 0 MRP [expr {-$across / 2.0 - 1.0 - $node_switch / 2.0}] \
+        MRN [expr {$across / 2.0 + 1.0 + $node_switch / 2.0}]] {
+    lassign [mos_device $name $x $y_switches] left right height
+    set switch_top [expr {max($switch_top, $y_switches + $height)}]
+}
+set switch_edge [expr {$across / 2.0 + 2.0 + $node_switch}]
+
 set cap_pitch 7.6
+set order [centroid_order $cap_side]
 set count [dict create p 0 n 0 d 0]
 set cap_pins [dict create x_p {} x_n {}]
-foreach place $places index [lsearch -all $places *] {
-    set x [expr {($index - ([llength $places] - 1) / 2.0) * $cap_pitch}]
-    if {$place eq "s"} {
+set middle [expr {[llength $order] / 2}]
+foreach place [concat $order d d] slot [concat [lsearch -all $order *] -1 [llength $order]] {
+    if {$slot == $middle} {
         continue
     }
+    set offset [expr {$slot - $middle}]
+    set x [expr {($offset < 0 ? -1 : 1) * ($switch_edge + 3.5 + (abs($offset) - 1) * $cap_pitch)}]
     dict incr count $place
     set name integrator_[string toupper C$place][dict get $count $place]
     cap $name $x $y_caps
@@ -631,39 +687,12 @@ foreach place $places index [lsearch -all $places *] {
     }
 }
 
-# bottom plates joined on metal5 on each side of the across switch, down to gnd at the ends
-set cap_edge [expr {([llength $places] - 1) / 2.0 * $cap_pitch + 3.5}]
-set cap_inner [expr {$cap_pitch - 3.5}]
+# bottom plates joined on metal5 on each side of the switches, down to gnd at the ends
+set cap_edge [expr {$switch_edge + $middle * $cap_pitch + 7.0}]
 set cap_ground {}
 foreach sign {-1 1} {
-    rect m5 [expr {$sign * $cap_edge}] [expr {$y_caps - 3.5}] [expr {$sign * $cap_inner}] [expr {$y_caps + 3.5}]
+    rect m5 [expr {$sign * $cap_edge}] [expr {$y_caps - 3.5}] [expr {$sign * $switch_edge}] [expr {$y_caps + 3.5}]
     lappend cap_ground [list [expr {$sign * ($cap_edge - 0.6)}] [expr {$y_caps - 3.1}]]
-}
-
-foreach {name kind size terminals} $integrator_mos {
-    dict set mos_of $name [list $kind $size $terminals]
-}
-foreach {name size terminals} $integrator_npn {
-    dict set npn_of $name [list $size $terminals]
-}
-foreach {name size terminals} $integrator_rsil {
-    dict set rsil_of $name [list $size $terminals]
-}
-proc mos_device {name x y} {
-    global mos_of pin_at
-    lassign [dict get $mos_of $name] kind size terminals
-    set extent [mos integrator_$name $kind $size $x $y]
-    foreach {terminal net} $terminals {
-        set pin_at($name,$terminal) $pin_at(integrator_$name,$terminal)
-    }
-    return $extent
-}
-set switch_top 0
-foreach {name sign} {MRP -1 MRN 1 MRA 0} {
-    lassign [dict get $mos_of $name] kind size
-    set x [expr {$sign == 0 ? 0 : $sign * ($cap_edge + 1.0 + 5.0)}]
-    lassign [mos_device $name $x $y_switches] left right height
-    set switch_top [expr {max($switch_top, $y_switches + $height)}]
 }
 
 foreach side {p n} {
@@ -676,17 +705,17 @@ foreach side {p n} {
             }
         }
     }
-    set riser [expr {($side eq "p" ? -1 : 1) * ($cap_edge + 0.5)}]
-    bus $net [node_y $net] $pads $riser
-    set x_riser($side) $riser
+    set x_riser($side) [expr {($side eq "p" ? -1 : 1) * ($switch_edge - 0.5)}]
+    bus $net [node_y $net] $pads $x_riser($side)
 }
-supply_bus vcc [node_y vcc] [concat [terminals $quad_devices vcc] [pins MRP.S MRP.B MRN.S MRN.B MRA.B]] {p n}
+foreach side {p n} {
+    supply_bus vcc [node_y x_p] [terminals $quad_devices vcc $side] $side
+}
 supply_bus gnd [node_y gnd] $cap_ground {p n}
 
-
 # followers: four a side under and four over one shared line pair, the lower row flipped, so
-# that all bases meet on one x line and all emitters on one out line; the clamp sits beside the
-# lower row with its base tied to its collector
+# that all bases meet on one x line and all emitters on one out line; beside them the clamp,
+# its base tied to its collector, under the line and the tail, flipped, over it
 set y_gate [expr {max($y_caps + 3.5, $switch_top) + 0.8}]
 set y_followers [expr {$y_gate + 2 * $quiet_pitch + 0.6}]
 set follower_pitch [expr {7.74 + $npn_gap}]
@@ -699,6 +728,7 @@ set y_out [expr {$y_node_top + $quiet_pitch}]
 set y_upper_followers [expr {$y_out + 0.8}]
 set followers [dict create lower {} upper {}]
 foreach side {p n} {
+    set sign [expr {$side eq "p" ? -1 : 1}]
     set net x_$side
     set count 0
     foreach row {lower upper} {
@@ -709,62 +739,54 @@ foreach side {p n} {
             dict set followers $row $name [list C vcc B $net E out$side]
         }
     }
+    set outer [expr {abs([follower_column $side 3]) + 3.87 + 1.2}]
     set clamp [expr {$side eq "p" ? "QCP" : "QCN"}]
-    set x [expr {[follower_column $side 3] + ($side eq "p" ? -1 : 1) * (3.87 + 1.2 + 3.35)}]
-    npn integrator_$clamp {npn13G2 1 0.9} $x $y_followers 1
+    npn integrator_$clamp [lindex [dict get $npn_of $clamp] 0] [expr {$sign * ($outer + 3.35)}] $y_followers 1
     tie integrator_$clamp
     dict set followers lower integrator_$clamp [list C vcc B vcc E $net]
+    set tail [expr {$side eq "p" ? "QTP" : "QTN"}]
+    npn integrator_$tail [lindex [dict get $npn_of $tail] 0] [expr {$sign * ($outer + 3.87)}] $y_upper_followers 1
+    dict set followers upper integrator_$tail [lindex [dict get $npn_of $tail] 1]
 }
 
-# x rises from the line over the quads to the line between the follower rows, out from there
-# beside the followers to the top
+# x rises from the line over the quads to the line between the follower rows
 set both_rows [dict merge [dict get $followers lower] [dict get $followers upper]]
 foreach side {p n} {
-    set sign [expr {$side eq "p" ? -1 : 1}]
     set x $x_riser($side)
     stack $x [node_y x_$side] 4 5
     wire m5 $x [node_y x_$side] $x $y_node_top
     stack $x $y_node_top 4 5
     bus x_$side $y_node_top [terminals $both_rows x_$side $side] $x
-    set out_riser($side) [expr {$sign * (abs([follower_column $side 3]) + 3.87 + 0.7)}]
-    bus out$side $y_out [terminals $both_rows out$side $side] $out_riser($side)
+    label_port x_$side metal4 [expr {$x * 1.5}] $y_node_top
+    set pads [terminals $both_rows out$side $side]
+    bus out$side $y_out $pads
+    label_port out$side metal4 [lindex [lsort -real -index 0 $pads] [expr {$side eq "p" ? 0 : "end"}] 0] $y_out
 }
 
-
-# follower tails on top, their bases on vbn under them and their collectors with the tail
-# resistors on lines over them; out rises beside the followers to the top edge
-set y_top_vcc [expr {$y_upper_followers + 7.2 + 0.8}]
-set y_vbn [expr {$y_top_vcc + $quiet_pitch}]
-set y_tails [expr {$y_vbn + 0.8}]
-set tails [dict create]
+# over the followers: their collectors, the tails' bases and emitters, and the tail resistors
+# lying over the lines with their heads down
+set top_lines {vcc vbn et gnd}
+set y_top_lines [expr {$y_upper_followers + 8.7 + 0.8}]
+proc top_y {net} {
+    global y_top_lines top_lines line_pitch
+    return [expr {$y_top_lines + [lsearch $top_lines $net] * $line_pitch}]
+}
 foreach side {p n} {
     set sign [expr {$side eq "p" ? -1 : 1}]
-    set tail [expr {$side eq "p" ? "QTP" : "QTN"}]
     set load [expr {$side eq "p" ? "RTP" : "RTN"}]
-    npn integrator_$tail [lindex [dict get $npn_of $tail] 0] [expr {$sign * 30.9}] $y_tails
-    dict set tails integrator_$tail [lindex [dict get $npn_of $tail] 1]
-    set height [resistor integrator_$load [lindex [dict get $rsil_of $load] 0] [expr {$sign * 21.8}] \
-        [expr {$y_tails + 5.8}]]
-    dict set tails integrator_$load [lindex [dict get $rsil_of $load] 1]
+    lassign [dict get $rsil_of $load] size terminals
+    lassign $size width length segments
+    set height [expr {$length / $segments + 0.8}]
+    resistor integrator_$load $size [expr {$sign * (abs($x_riser($side)) + 1.0 + $segments * ($width + 0.18) / 2.0)}] \
+        [expr {[top_y gnd] + 0.8 + $height / 2.0}] 1
+    set uppers [dict get $followers upper]
+    supply_bus vcc [top_y vcc] [terminals $uppers vcc $side] $side
+    bus et$side [top_y et] [concat [terminals $uppers et$side] [resistor_pins_of integrator_$load et$side]]
+    supply_bus gnd [top_y gnd] [resistor_pins_of integrator_$load gnd] $side
 }
-set y_out_top [expr {$y_tails + 11.8 + 0.8}]
-set y_et [expr {$y_out_top + $line_pitch}]
-set y_top_gnd [expr {$y_et + $quiet_pitch}]
-foreach side {p n} {
-    set sign [expr {$side eq "p" ? -1 : 1}]
-    set x $out_riser($side)
-    stack $x $y_out 4 5
-    wire m5 $x $y_out $x $y_out_top
-    stack $x $y_out_top 4 5
-    bus out$side $y_out_top [terminals $tails out$side] $x
-    label_port out$side metal4 [expr {$x + $sign * -0.8}] $y_out_top
-    bus et$side $y_et [concat [terminals $tails et$side] [pins integrator_R[string toupper T$side].R1]]
-    supply_bus vcc $y_top_vcc [terminals [dict get $followers upper] vcc $side] $side
-    supply_bus vcc [expr {$y_gate + $quiet_pitch}] [terminals [dict get $followers lower] vcc $side] $side
-    supply_bus gnd $y_top_gnd [resistor_pins_of integrator_R[string toupper T$side] gnd] $side
-    label_port x_$side metal4 [expr {$x_riser($side) - $sign * 1.0}] [node_y x_$side]
-}
-
+set y_top [expr {[top_y gnd] + 0.8 + $height}]
+supply_bus vcc [expr {$y_gate + $quiet_pitch}] \
+    [concat [terminals [dict get $followers lower] vcc] [pins MRP.S MRP.B MRN.S MRN.B MRA.B]] {p n}
 
 # reset driver and bias mirror, right of the node switches, in rows from the bottom with the lines
 # of each row pair between them; gate and vbn reach the core on risers at the block's left edge
@@ -772,6 +794,7 @@ set x_block 50.5
 set gate_riser 48.7
 set vbn_riser 49.3
 set driver [dict create]
+set driver_right 0
 proc driver_row {y devices} {
     global x_block driver npn_of mos_of rsil_of device_box pin_at label_at
     set x $x_block
@@ -789,13 +812,14 @@ proc driver_row {y devices} {
             lassign $label_at($cell,bbox) left bottom right top
             set width [expr {$right - $left + 0.6}]
             set height [expr {$top - $bottom}]
-            mos integrator_$name $kind $size [expr {$x + $width / 2.0}] $y
+            mos integrator_$name $kind $size [expr {$x + $width / 2.0}] $y [expr {$name eq "MU"}]
         } else {
             lassign [dict get $rsil_of $name] size terminals
             lassign $size w l segments
             set width [expr {$segments * ($w + 0.18)}]
             set height [expr {$l / $segments + 0.8}]
-            resistor integrator_$name $size [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+            resistor integrator_$name $size [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] \
+                [expr {$name in {RLOAD RCL}}]
         }
         if {$name in {QCL QPC}} {
             tie integrator_$name
@@ -807,6 +831,7 @@ proc driver_row {y devices} {
         set x [expr {$x + $width + 1.2}]
         set top [expr {max($top, $y + $height)}]
     }
+    set ::driver_right [expr {max($::driver_right, $x)}]
     return $top
 }
 proc driver_pins {names net} {
@@ -829,23 +854,18 @@ set y_tail [expr {$y + 0.8}]
 set y [driver_row [expr {$y_tail + 3 * $line_pitch + 0.6}] {QSA QSB}]
 set switch_lines {gate pg cl}
 set y_switch [expr {$y + 0.8}]
-set y [driver_row [expr {$y_switch + 2 * $line_pitch + 0.6}] {MU RLOAD RPG RCL QCL QPC}]
+proc switch_y {net} {
+    global y_switch switch_lines quiet_pitch line_pitch
+    return [expr {$y_switch + ($net eq "gate" ? 0 : $quiet_pitch + ([lsearch $switch_lines $net] - 1) * $line_pitch)}]
+}
+set y [driver_row [expr {[switch_y cl] + 0.6}] {MU RLOAD RCL QCL RPG QPC}]
 set y_driver_vcc [expr {$y + 0.8}]
-set y [driver_row [expr {$y_driver_vcc + 0.6}] {MM1 MM2 RDROP RREF}]
-set mirror_lines {pm pd md sref gnd vbn}
+set y_driver_vbn [expr {$y_driver_vcc + $line_pitch}]
+set y [driver_row [expr {$y_driver_vbn + 0.6}] {MM1 MM2 RDROP RREF QREF}]
+set mirror_lines {pm pd md sref gnd}
 set y_mirror [expr {$y + 0.8}]
-set y [driver_row [expr {$y_mirror + 5 * $line_pitch + 0.6}] {QREF}]
-set driver_top $y
-set driver_right [expr {$x_block + 52.0}]
+set driver_top [expr {$y_mirror + 4 * $line_pitch + 0.3}]
 
-# the reference's collector comes round its right side to the mirror lines under it
-lassign [lindex [pins QREF.C] 0] xc yc
-set x_jog [expr {$xc + 4.6}]
-wire m3 $xc $yc $x_jog $yc
-wire m3 $x_jog $yc $x_jog [expr {$y_mirror + 5 * $line_pitch + 0.3}]
-set reference_collector [list $x_jog [expr {$y_mirror + 5 * $line_pitch + 0.3}]]
-
-set all [dict keys $driver]
 supply_bus gnd $y_driver_gnd [driver_pins {MNT MN1} gnd] n
 foreach net $driver_lines {
     set y [expr {$y_tail + [lsearch $driver_lines $net] * $line_pitch}]
@@ -855,20 +875,17 @@ foreach net $driver_lines {
     }
 }
 foreach net $switch_lines {
-    set y [expr {$y_switch + [lsearch $switch_lines $net] * $line_pitch}]
-    bus $net $y [driver_pins {QSA QSB MU RLOAD RPG RCL QCL QPC} $net] [expr {$net eq "gate" ? $gate_riser : {}}]
+    bus $net [switch_y $net] [driver_pins {QSA QSB MU RLOAD RPG RCL QCL QPC} $net] \
+        [expr {$net eq "gate" ? $gate_riser : {}}]
 }
 supply_bus vcc $y_driver_vcc [driver_pins {MU RLOAD RPG QCL QPC MM1 MM2} vcc] n
+bus vbn $y_driver_vbn [driver_pins {QREF} vbn] $vbn_riser
 foreach net $mirror_lines {
     set y [expr {$y_mirror + [lsearch $mirror_lines $net] * $line_pitch}]
     set pads [driver_pins {MM1 MM2 RDROP RREF QREF} $net]
-    if {$net eq "pm"} {
-        lappend pads $reference_collector
-    }
     switch $net {
         gnd {supply_bus gnd $y $pads n}
         md {bus md $y $pads $driver_right}
-        vbn {bus vbn $y $pads $vbn_riser}
         default {bus $net $y $pads}
     }
 }
@@ -878,25 +895,24 @@ stack $driver_right $y_md_low 4 5
 wire m5 $driver_right $y_md_low $driver_right $y_md_high
 stack $driver_right $y_md_high 4 5
 
-# gate joins the node switches on a line over the capacitors, vbn the follower tails
+# gate joins the switches on a line over them, vbn the follower tails on the line over the followers
 bus gate $y_gate [pins MRP.G MRA.G MRN.G] $gate_riser
-foreach {riser y1 y2} [list $gate_riser $y_gate $y_switch $vbn_riser $y_vbn [expr {$y_mirror + 5 * $line_pitch}]] {
+foreach {riser y1 y2} [list $gate_riser $y_gate [switch_y gate] $vbn_riser [top_y vbn] $y_driver_vbn] {
     stack $riser $y1 4 5
     wire m5 $riser $y1 $riser $y2
     stack $riser $y2 4 5
 }
 label_port gate metal4 0 $y_gate
-bus vbn $y_vbn [concat [pins integrator_QTP.B integrator_QTN.B]] $vbn_riser
-label_port vbn metal4 0 $y_vbn
+bus vbn [top_y vbn] [pins integrator_QTP.B integrator_QTN.B] $vbn_riser
+label_port vbn metal4 0 [top_y vbn]
 
 # supply risers
 foreach sign {-1 1} {
-    wire m5 [expr {$sign * $vcc_riser}] $y_nodes [expr {$sign * $vcc_riser}] [expr {max($y_top_vcc, $y_driver_vcc)}] 0.6
-    wire m5 [expr {$sign * $gnd_riser}] $y_gnd_gm [expr {$sign * $gnd_riser}] [expr {max($y_top_gnd, $y_mirror + 4 * $line_pitch)}] 0.6
+    wire m5 [expr {$sign * $vcc_riser}] $y_nodes [expr {$sign * $vcc_riser}] [expr {max([top_y vcc], $y_driver_vcc)}] 0.6
+    wire m5 [expr {$sign * $gnd_riser}] $y_gnd_gm [expr {$sign * $gnd_riser}] [expr {max([top_y gnd], $y_mirror + 4 * $line_pitch)}] 0.6
 }
-label_port vcc metal5 $vcc_riser $y_top_vcc
-label_port gnd metal5 $gnd_riser $y_top_gnd
-puts "heights: nodes $y_nodes gate $y_gate vbn $y_vbn top $y_top_gnd driver $driver_top"
+label_port vcc metal5 $vcc_riser [top_y vcc]
+label_port gnd metal5 $gnd_riser [top_y gnd]
 
 gds write $output
 puts "core written to $output"
