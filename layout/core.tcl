@@ -150,10 +150,10 @@ proc bus {net y pads {reach {}}} {
     wire m4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y $line_width
 }
 
-# supplies rise on metal5 between the sixth and seventh columns of each half, gnd outside vcc;
+# supplies rise on metal5 between the sixth and seventh columns of each half, vcc outside gnd;
 # lines that need a supply reach the nearer riser
-set vcc_riser 43.6
-set gnd_riser 45.0
+set gnd_riser 43.6
+set vcc_riser 45.0
 proc supply {net x} {
     global vcc_riser gnd_riser
     return [expr {($x < 0 ? -1 : 1) * ($net eq "vcc" ? $vcc_riser : $gnd_riser)}]
@@ -323,6 +323,9 @@ proc mos {name kind size x y {drains_low 0}} {
     set ring_left [expr {min($x + $left + 0.1, $centre - $reach)}]
     set ring_right [expr {max($x + $right - 0.1, $centre + $reach)}]
     set offset [expr {($drains_low ? -1 : 1) * min($finger_width / 4.0, $cover * $finger_width / 200.0 - 0.25)}]
+    if {2 * abs($offset) < $pad + 0.21} {
+        error "$name: contacts over $cover % of the fingers leave no room for both straps"
+    }
     set yd [expr {$y + $offset}]
     set ys [expr {$y - $offset}]
     rect m2 $ring_left [expr {$yd - $pad / 2}] $ring_right [expr {$yd + $pad / 2}]
@@ -618,12 +621,12 @@ foreach side {p n} {
 bus vcmi [expr {$y_gnd_gm + $line_pitch}] [resistor_pins vcmi]
 label_port vcmi metal4 [expr {([lindex [resistor_pins vcmi] 0 0] + [lindex [resistor_pins vcmi] 1 0]) / 2.0}] [expr {$y_gnd_gm + $line_pitch}]
 
-# integration nodes: metal4 lines over the quads for the quad collectors, the cap_cmim units and
-# the switches, with gnd between x_p and x_n and the outer quads' vcc beside x_p; over them the
-# switches in the middle of the cap_cmim row, the node switches beside the across switch and the
-# units in common centroid outside them. The switches' sources and wells take vcc over the row.
+# integration nodes: metal4 lines over the quads join the quad collectors, the cap_cmim units and
+# the switches, and the outer quads' collectors take vcc beside them. Over the lines the switches
+# sit in the middle of the cap_cmim row, the node switches beside the across switch and the units
+# in common centroid outside them; the switches' sources and wells take vcc over the row.
 set y_nodes [expr {$y_quads + $npn_height + 0.8}]
-set node_lines {x_p gnd x_n}
+set node_lines {x_p x_n}
 proc node_y {net} {
     global y_nodes node_lines quiet_pitch
     return [expr {$y_nodes + [lsearch $node_lines $net] * $quiet_pitch}]
@@ -687,7 +690,7 @@ foreach place [concat $order d d] slot [concat [lsearch -all $order *] -1 [lleng
     }
 }
 
-# bottom plates joined on metal5 on each side of the switches, down to gnd at the ends
+# bottom plates joined on metal5 on each side of the switches and led to the gnd risers
 set cap_edge [expr {$switch_edge + $middle * $cap_pitch + 7.0}]
 set cap_ground {}
 foreach sign {-1 1} {
@@ -711,13 +714,16 @@ foreach side {p n} {
 foreach side {p n} {
     supply_bus vcc [node_y x_p] [terminals $quad_devices vcc $side] $side
 }
-supply_bus gnd [node_y gnd] $cap_ground {p n}
+foreach ground $cap_ground {
+    lassign $ground x y
+    wire m5 $x $y [supply gnd $x] $y 0.6
+}
 
 # followers: four a side under and four over one shared line pair, the lower row flipped, so
 # that all bases meet on one x line and all emitters on one out line; beside them the clamp,
 # its base tied to its collector, under the line and the tail, flipped, over it
 set y_gate [expr {max($y_caps + 3.5, $switch_top) + 0.8}]
-set y_followers [expr {$y_gate + 2 * $quiet_pitch + 0.6}]
+set y_followers [expr {$y_gate + 3.2 + $quiet_pitch + 0.6}]
 set follower_pitch [expr {7.74 + $npn_gap}]
 proc follower_column {side k} {
     global centre_gap follower_pitch
@@ -782,16 +788,15 @@ foreach side {p n} {
     set uppers [dict get $followers upper]
     supply_bus vcc [top_y vcc] [terminals $uppers vcc $side] $side
     bus et$side [top_y et] [concat [terminals $uppers et$side] [resistor_pins_of integrator_$load et$side]]
-    supply_bus gnd [top_y gnd] [resistor_pins_of integrator_$load gnd] $side
 }
+supply_bus gnd [top_y gnd] [concat [resistor_pins_of integrator_RTP gnd] [resistor_pins_of integrator_RTN gnd]] {p n}
 set y_top [expr {[top_y gnd] + 0.8 + $height}]
-supply_bus vcc [expr {$y_gate + $quiet_pitch}] \
+supply_bus vcc [expr {$y_gate + 3.2}] \
     [concat [terminals [dict get $followers lower] vcc] [pins MRP.S MRP.B MRN.S MRN.B MRA.B]] {p n}
 
 # reset driver and bias mirror, right of the node switches, in rows from the bottom with the lines
-# of each row pair between them; gate and vbn reach the core on risers at the block's left edge
+# of each row pair between them; vbn reaches the core on a riser at the block's left edge
 set x_block 50.5
-set gate_riser 48.7
 set vbn_riser 49.3
 set driver [dict create]
 set driver_right 0
@@ -847,69 +852,72 @@ proc driver_pins {names net} {
     return $result
 }
 
-set y_driver_gnd [expr {[node_y x_n] + $quiet_pitch}]
-set y [driver_row [expr {$y_driver_gnd + 0.8}] {MNT MN1}]
-set driver_lines {tail md rst_n rst_p}
-set y_tail [expr {$y + 0.8}]
-set y [driver_row [expr {$y_tail + 3 * $line_pitch + 0.6}] {QSA QSB}]
+# the driver pair's collectors meet the switches' gate line itself, so that the gate runs on one
+# straight line; the tail sink sits on top of the block with the mirror and reaches the pair's
+# emitters on a riser at the block's right edge
+set y_pair [expr {$y_gate - 0.8 - 11.2}]
+set pair_lines {tail rst_n rst_p}
+proc pair_y {net} {
+    global y_pair pair_lines line_pitch
+    return [expr {$y_pair - 0.6 - (2 - [lsearch $pair_lines $net]) * $line_pitch}]
+}
+if {[pair_y tail] < [node_y x_p] + 1.0} {
+    error "the driver pair's lines reach the node lines"
+}
+driver_row $y_pair {QSA QSB}
 set switch_lines {gate pg cl}
-set y_switch [expr {$y + 0.8}]
 proc switch_y {net} {
-    global y_switch switch_lines quiet_pitch line_pitch
-    return [expr {$y_switch + ($net eq "gate" ? 0 : $quiet_pitch + ([lsearch $switch_lines $net] - 1) * $line_pitch)}]
+    global y_gate switch_lines quiet_pitch line_pitch
+    return [expr {$y_gate + ($net eq "gate" ? 0 : $quiet_pitch + ([lsearch $switch_lines $net] - 1) * $line_pitch)}]
 }
 set y [driver_row [expr {[switch_y cl] + 0.6}] {MU RLOAD RCL QCL RPG QPC}]
 set y_driver_vcc [expr {$y + 0.8}]
 set y_driver_vbn [expr {$y_driver_vcc + $line_pitch}]
 set y [driver_row [expr {$y_driver_vbn + 0.6}] {MM1 MM2 RDROP RREF QREF}]
-set mirror_lines {pm pd md sref gnd}
+set mirror_lines {pm pd sref md tail gnd}
 set y_mirror [expr {$y + 0.8}]
-set driver_top [expr {$y_mirror + 4 * $line_pitch + 0.3}]
+proc mirror_y {net} {
+    global y_mirror mirror_lines line_pitch
+    return [expr {$y_mirror + [lsearch $mirror_lines $net] * $line_pitch}]
+}
+set driver_top [driver_row [expr {[mirror_y gnd] + 0.6}] {MNT MN1}]
 
-supply_bus gnd $y_driver_gnd [driver_pins {MNT MN1} gnd] n
-foreach net $driver_lines {
-    set y [expr {$y_tail + [lsearch $driver_lines $net] * $line_pitch}]
-    bus $net $y [driver_pins {MNT MN1 QSA QSB} $net] [expr {$net eq "md" ? $driver_right : {}}]
+foreach net $pair_lines {
+    bus $net [pair_y $net] [driver_pins {QSA QSB} $net] [expr {$net eq "tail" ? $driver_right : {}}]
     if {$net in {rst_p rst_n}} {
-        label_port $net metal4 [lindex [driver_pins {QSA QSB} $net] 0 0] $y
+        label_port $net metal4 [lindex [driver_pins {QSA QSB} $net] 0 0] [pair_y $net]
     }
 }
-foreach net $switch_lines {
-    bus $net [switch_y $net] [driver_pins {QSA QSB MU RLOAD RPG RCL QCL QPC} $net] \
-        [expr {$net eq "gate" ? $gate_riser : {}}]
+bus gate $y_gate [concat [pins MRP.G MRA.G MRN.G] [driver_pins {QSA MU RLOAD RCL} gate]]
+label_port gate metal4 0 $y_gate
+foreach net {pg cl} {
+    bus $net [switch_y $net] [driver_pins {QSB MU RLOAD RPG RCL QCL QPC} $net]
 }
 supply_bus vcc $y_driver_vcc [driver_pins {MU RLOAD RPG QCL QPC MM1 MM2} vcc] n
 bus vbn $y_driver_vbn [driver_pins {QREF} vbn] $vbn_riser
 foreach net $mirror_lines {
-    set y [expr {$y_mirror + [lsearch $mirror_lines $net] * $line_pitch}]
-    set pads [driver_pins {MM1 MM2 RDROP RREF QREF} $net]
+    set pads [driver_pins {MM1 MM2 RDROP RREF QREF MNT MN1} $net]
     switch $net {
-        gnd {supply_bus gnd $y $pads n}
-        md {bus md $y $pads $driver_right}
-        default {bus $net $y $pads}
+        gnd {supply_bus gnd [mirror_y gnd] $pads n}
+        tail {bus tail [mirror_y tail] $pads $driver_right}
+        default {bus $net [mirror_y $net] $pads}
     }
 }
-set y_md_low [expr {$y_tail + $line_pitch}]
-set y_md_high [expr {$y_mirror + 2 * $line_pitch}]
-stack $driver_right $y_md_low 4 5
-wire m5 $driver_right $y_md_low $driver_right $y_md_high
-stack $driver_right $y_md_high 4 5
+stack $driver_right [pair_y tail] 4 5
+wire m5 $driver_right [pair_y tail] $driver_right [mirror_y tail]
+stack $driver_right [mirror_y tail] 4 5
 
-# gate joins the switches on a line over them, vbn the follower tails on the line over the followers
-bus gate $y_gate [pins MRP.G MRA.G MRN.G] $gate_riser
-foreach {riser y1 y2} [list $gate_riser $y_gate [switch_y gate] $vbn_riser [top_y vbn] $y_driver_vbn] {
-    stack $riser $y1 4 5
-    wire m5 $riser $y1 $riser $y2
-    stack $riser $y2 4 5
-}
-label_port gate metal4 0 $y_gate
+# vbn joins the follower tails on the line over the followers and the reference in the block
+stack $vbn_riser [top_y vbn] 4 5
+wire m5 $vbn_riser [top_y vbn] $vbn_riser $y_driver_vbn
+stack $vbn_riser $y_driver_vbn 4 5
 bus vbn [top_y vbn] [pins integrator_QTP.B integrator_QTN.B] $vbn_riser
 label_port vbn metal4 0 [top_y vbn]
 
 # supply risers
 foreach sign {-1 1} {
     wire m5 [expr {$sign * $vcc_riser}] $y_nodes [expr {$sign * $vcc_riser}] [expr {max([top_y vcc], $y_driver_vcc)}] 0.6
-    wire m5 [expr {$sign * $gnd_riser}] $y_gnd_gm [expr {$sign * $gnd_riser}] [expr {max([top_y gnd], $y_mirror + 4 * $line_pitch)}] 0.6
+    wire m5 [expr {$sign * $gnd_riser}] $y_gnd_gm [expr {$sign * $gnd_riser}] [expr {max([top_y gnd], [mirror_y gnd])}] 0.6
 }
 label_port vcc metal5 $vcc_riser [top_y vcc]
 label_port gnd metal5 $gnd_riser [top_y gnd]
