@@ -64,7 +64,7 @@ set integrator_rsil {
 set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n gate outp outn vcmi vbn vcc gnd}
 
 # drawing rules in um
-set npn_gap 0.4
+set npn_gap 0.0
 set centre_gap 4.4
 set pad 0.4
 set cut 0.2
@@ -91,6 +91,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# squares are centred on the grid, so that a via cut always fits its square
 proc square {layer x y size} {
     set x [snap $x]
     set y [snap $y]
@@ -115,6 +116,12 @@ proc stack {x y low high} {
     }
 }
 
+proc riser {x y1 y2} {
+    stack $x $y1 4 5
+    wire m5 $x $y1 $x $y2
+    stack $x $y2 4 5
+}
+
 proc place {cell name x y {orientation {}}} {
     box 0 0 0 0
     getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
@@ -128,6 +135,29 @@ proc label_port {net layer x y} {
     if {$net in $ports} {
         port make
     }
+}
+
+# every placed device records the net of each terminal; pads gives the metal3 pads of a net,
+# from the named devices only or from one half only where asked
+proc record {name terminals} {
+    global net_of
+    foreach {terminal net} $terminals {
+        set net_of($name,$terminal) $net
+    }
+}
+
+proc pads {net {names *} {side ""}} {
+    global net_of pin_at
+    set result {}
+    foreach key [lsort [array names net_of]] {
+        lassign [split $key ,] name terminal
+        set pin $pin_at($name,$terminal)
+        set wanted [expr {$side eq "" || ($side eq "p") == ([lindex $pin 0] < 0)}]
+        if {$net_of($key) eq $net && $wanted && [lsearch -exact [lmap pattern $names {string match $pattern $name}] 1] >= 0} {
+            lappend result $pin
+        }
+    }
+    return $result
 }
 
 # a net joins its pads on one metal4 line at height y: pads under the line rise on metal3,
@@ -151,13 +181,12 @@ proc bus {net y pads {reach {}}} {
 }
 
 # supplies rise on metal5 between the sixth and seventh columns of each half, vcc outside gnd;
-# lines that need a supply reach the nearer riser
-set gnd_riser 43.6
-set vcc_riser 45.0
+# lines that need a supply reach the risers of the halves named
 proc supply {net x} {
     global vcc_riser gnd_riser
     return [expr {($x < 0 ? -1 : 1) * ($net eq "vcc" ? $vcc_riser : $gnd_riser)}]
 }
+
 proc supply_bus {net y pads sides} {
     set xs [lmap side $sides {supply $net [expr {$side eq "p" ? -1 : 1}]}]
     bus $net $y $pads $xs
@@ -175,10 +204,9 @@ proc npn_cell {size} {
         return $name
     }
     set pcell [dict get {npn13G2 npn13G2 npn13G2v npn13G2V} $model]
-    set params "Nx=$nx,le=${le}u"
     set stem [file join $build $name]
     exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-        klayout -zz -rd device=$pcell -rd name=$name -rd params=$params -rd out=$stem \
+        klayout -zz -rd device=$pcell -rd name=$name -rd params=Nx=$nx,le=${le}u -rd out=$stem \
         -r [file join $root layout pcells.py] 2>@ stderr
     source $stem.tcl
     gds readonly true
@@ -198,9 +226,8 @@ proc generated_cell {kind arguments labels} {
     set before [cellname list children scratch]
     box 0 0 0 0
     magic::gencell sg13g2::$kind scratch_[llength $before] {*}$arguments
-    set cell ""
     foreach child [cellname list children scratch] {
-        if {[lsearch -exact $before $child] < 0} {
+        if {$child ni $before} {
             set cell $child
         }
     }
@@ -217,7 +244,9 @@ proc generated_cell {kind arguments labels} {
 }
 
 # an npn centred on x with its box from y up (or, flipped, with its base and emitter on top);
-# each terminal gets a metal3 pad: base beside its bar, collector past its bar, emitter on its metal2
+# each terminal gets a metal3 pad: base beside its bar, collector past its bar, emitter on its
+# metal2. The pads are mirrored in the x_n half, and on a wide emitter plate the base and emitter
+# pads move apart, so that their stubs couple less.
 proc npn {name size x y {flip 0}} {
     global device_box device_pin pin_at
     set cell [npn_cell $size]
@@ -230,10 +259,9 @@ proc npn {name size x y {flip 0}} {
     lassign $device_pin($cell,C) - - cy1 - cy2
     lassign $device_pin($cell,E) - ex1 ey1 ex2 ey2
     set centre [expr {$ox + ($bx1 + $bx2) / 2.0}]
-
-    # on a wide emitter plate the base and emitter pads move apart, so that their stubs couple less
     set spread [expr {$ex2 - $ex1 > 2.0 && $bx2 - $bx1 > 1.0 && $bx2 - $bx1 < 1.5}]
     set hand [expr {$x > 0 ? -1 : 1}]
+
     set xb [expr {$centre - 0.3 * $spread * $hand}]
     set yb [expr {$oy + $sign * ($by1 - 0.1)}]
     rect m1 [expr {$xb - 0.19}] [expr {$oy + $sign * ($by1 - 0.29)}] [expr {$xb + 0.19}] [expr {$oy + $sign * $by2}]
@@ -250,10 +278,10 @@ proc npn {name size x y {flip 0}} {
     set ye [expr {$oy + $sign * ($ey1 + $ey2) / 2.0}]
     stack $xe $ye 2 3
     set pin_at($name,E) [list $xe $ye]
-    return [expr {$top - $bottom}]
+    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
 }
 
-# a base tied to its collector on metal3, round the device's left side
+# a base tied to its collector on metal3, round the device's collector side
 proc tie {name} {
     global pin_at
     lassign $pin_at($name,B) xb yb
@@ -262,28 +290,6 @@ proc tie {name} {
     wire m3 $xb $yb $x $yb
     wire m3 $x $yb $x $yc
     wire m3 $x $yc $xc $yc
-}
-
-proc resistor_pins_of {name net} {
-    global rsil_of pin_at
-    set result {}
-    foreach {terminal value} [lindex [dict get $rsil_of [string range $name 11 end]] 1] {
-        if {$value eq $net} {
-            lappend result $pin_at($name,$terminal)
-        }
-    }
-    return $result
-}
-
-# terminal pads of named devices, for bus
-proc pins {args} {
-    global pin_at
-    set result {}
-    foreach item $args {
-        lassign [split $item .] name terminal
-        lappend result $pin_at($name,$terminal)
-    }
-    return $result
 }
 
 # a single finger is labelled D and S, several D0, S1 and on
@@ -296,8 +302,9 @@ proc mos_cell {kind size} {
     return [list $cell $drain $source]
 }
 
-# MOS strapped on metal2: drains above the middle, sources below, the gate bars covered whole;
-# the device is centred on x with its box from y up
+# MOS strapped on metal2, drains above the middle and sources below (or the other way round),
+# within the part of the fingers that the contacts cover; the device is centred on x with its
+# box from y up
 proc mos {name kind size x y {drains_low 0}} {
     global label_at pin_at pad cut
     lassign $size width length fingers cover
@@ -305,7 +312,6 @@ proc mos {name kind size x y {drains_low 0}} {
     if {$finger_width < 1.5} {
         error "$name: fingers of $finger_width um leave no room between the drain strap and the gate pad"
     }
-
     lassign [mos_cell $kind $size] cell drain source
     lassign $label_at($cell,bbox) left bottom right top
     set x [expr {$x - ($left + $right) / 2.0}]
@@ -319,9 +325,8 @@ proc mos {name kind size x y {drains_low 0}} {
     set centre [expr {$x + $x0 + $fingers * $pitch / 2.0}]
 
     # on a narrow device the straps reach past the guard ring so that all four pads fit
-    set reach [expr {1.5 * 0.65 + $pad}]
-    set ring_left [expr {min($x + $left + 0.1, $centre - $reach)}]
-    set ring_right [expr {max($x + $right - 0.1, $centre + $reach)}]
+    set ring_left [expr {min($x + $left + 0.1, $centre - 1.375)}]
+    set ring_right [expr {max($x + $right - 0.1, $centre + 1.375)}]
     set offset [expr {($drains_low ? -1 : 1) * min($finger_width / 4.0, $cover * $finger_width / 200.0 - 0.25)}]
     if {2 * abs($offset) < $pad + 0.21} {
         error "$name: contacts over $cover % of the fingers leave no room for both straps"
@@ -334,32 +339,22 @@ proc mos {name kind size x y {drains_low 0}} {
         square via1 [expr {$x + $x0 + $i * $pitch}] [expr {$i % 2 ? $ys : $yd}] $cut
     }
 
-    # pads of gate, drain, source and bulk from the middle, mirrored in the right half; a device on
+    # pads of gate, drain, source and bulk from the middle, mirrored in the x_n half; a device on
     # the axis has its drain and source pads mirrored about its middle
-    lassign [expr {$x + $x0 + $fingers * $pitch / 2.0 == 0 ? {0 0.65 -0.65 0} : {0.325 0.975 -0.325 -0.975}}] \
-        to_gate to_drain to_source to_bulk
-    if {$centre > 0} {
-        lassign [list [expr {-$to_gate}] [expr {-$to_drain}] [expr {-$to_source}] [expr {-$to_bulk}]] \
-            to_gate to_drain to_source to_bulk
-    }
+    set offsets [expr {$centre == 0 ? {0 0.65 -0.65 0} : {0.325 0.975 -0.325 -0.975}}]
+    lassign [lmap offset $offsets {expr {$centre > 0 ? -$offset : $offset}}] to_gate to_drain to_source to_bulk
 
     # the generator's gate bars on metal2 are covered whole, so that no notch is left
     set xg [expr {$centre + $to_gate}]
-    set bar_left [expr {$x + $x0 + 0.5 * $pitch - 0.26}]
-    set bar_left [expr {min($bar_left, $xg - $pad / 2)}]
+    set bar_left [expr {min($x + $x0 + 0.5 * $pitch - 0.26, $xg - $pad / 2)}]
     set bar_right [expr {max($x + $x0 + ($fingers - 0.5) * $pitch + 0.26, $xg + $pad / 2)}]
     rect m2 $bar_left [expr {$y + $yg - $pad / 2}] $bar_right [expr {$y + $yg + $pad / 2}]
     rect m2 $bar_left [expr {$y - $yg - $pad / 2}] $bar_right [expr {$y - $yg + $pad / 2}]
-    stack $xg [expr {$y + $yg}] 2 3
-    set pin_at($name,G) [list $xg [expr {$y + $yg}]]
-
-    set xd [expr {$centre + $to_drain}]
-    stack $xd $yd 2 3
-    set pin_at($name,D) [list $xd $yd]
-
-    set xs [expr {$centre + $to_source}]
-    stack $xs $ys 2 3
-    set pin_at($name,S) [list $xs $ys]
+    foreach terminal {G D S} xt [list $xg [expr {$centre + $to_drain}] [expr {$centre + $to_source}]] \
+            yt [list [expr {$y + $yg}] $yd $ys] {
+        stack $xt $yt 2 3
+        set pin_at($name,$terminal) [list $xt $yt]
+    }
 
     # the guard ring is too narrow for a via, so its pad sits just under it
     set xb [expr {$centre + $to_bulk}]
@@ -369,14 +364,14 @@ proc mos {name kind size x y {drains_low 0}} {
     rect m1 [expr {min($xb - 0.19, $centre)}] [expr {$ring - 0.16}] [expr {max($xb + 0.19, $centre)}] $ring
     stack $xb $yb 1 3
     set pin_at($name,B) [list $xb $yb]
-    return [list [expr {min($x + $left, $ring_left)}] [expr {max($x + $right, $ring_right)}] [expr {$top - $bottom}]]
+    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
 }
 
 # rsil in segments side by side, joined head to head into one series resistor; the device is
 # centred on x and y, and R1 and R2 are the free heads of the first and the last segment, on top
 # unless the resistor is drawn heads down
 proc resistor {name size x y {down 0}} {
-    global label_at pin_at
+    global pin_at
     lassign $size width length segments
     set piece [expr {$length / double($segments)}]
     set cell [generated_cell rsil [list w $width l $piece nx $segments bar 0 guard 0] {}]
@@ -389,23 +384,20 @@ proc resistor {name size x y {down 0}} {
         rect m1 $xk [expr {$yk - 0.105}] [expr {$xk + $pitch}] [expr {$yk + 0.105}]
         rect m2 $xk [expr {$yk - 0.145}] [expr {$xk + $pitch}] [expr {$yk + 0.145}]
     }
-    set first [expr {$x - ($segments - 1) / 2.0 * $pitch}]
-    set last [expr {$x + ($segments - 1) / 2.0 * $pitch}]
-    set pin_at($name,R1) [list $first [expr {$y + $head}]]
-    set pin_at($name,R2) [list $last [expr {$y + ($segments % 2 ? -$head : $head)}]]
+    set pin_at($name,R1) [list [expr {$x - ($segments - 1) / 2.0 * $pitch}] [expr {$y + $head}]]
+    set pin_at($name,R2) [list [expr {$x + ($segments - 1) / 2.0 * $pitch}] [expr {$y + ($segments % 2 ? -$head : $head)}]]
     foreach end {R1 R2} {
         stack {*}$pin_at($name,$end) 2 3
     }
-    return [expr {2 * abs($head) + 0.2}]
+    return [list [expr {$segments * $pitch}] [expr {2 * abs($head) + 0.2}]]
 }
 
-# cap_cmim centred on x and y; the top plate leaves on a TopMetal1 tab under the unit to a pad on
-# metal3, and the bottom plates of a row are joined on metal5
+# cap_cmim centred on x and y; the top plate leaves on a TopMetal1 tab under the unit
 proc cap {name x y} {
     global cap_unit label_at pin_at
     lassign $cap_unit width length
-    set cell [generated_cell cap_cmim [list w $width l $length] {C1 C2}]
-    lassign $label_at($cell,bbox) left bottom right top
+    set cell [generated_cell cap_cmim [list w $width l $length] {}]
+    lassign $label_at($cell,bbox) - bottom
     place $cell $name $x $y
     set yt [expr {$y + $bottom - 1.3}]
     rect m6 [expr {$x - 0.9}] [expr {$yt - 0.95}] [expr {$x + 0.9}] [expr {$y + $bottom + 1.6}]
@@ -416,61 +408,77 @@ proc cap {name x y} {
     square via4 $x $yt 0.3
     square via3 $x $yt 0.3
     set pin_at($name,C1) [list $x $yt]
-    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
 }
 
-# a row of count units a side with both centroids at its middle: ABBA for an even count; for an odd
-# count a dummy (d) takes the middle and the p places are searched for the same first and, where
-# one exists, second moment about it as the n places
-proc centroid_order {count} {
-    if {$count % 2 == 0} {
-        set order {}
-        for {set unit 0} {$unit < 2 * $count} {incr unit} {
-            lappend order [expr {$unit % 4 == 0 || $unit % 4 == 3 ? "p" : "n"}]
+# an integrator device from its table, centred on x with its box from y up; gives width and height
+proc device {name x y {flip 0}} {
+    global integrator pin_at
+    lassign [dict get $integrator $name] kind size terminals
+    set instance integrator_$name
+    switch $kind {
+        npn {set extent [npn $instance $size $x $y $flip]}
+        rsil {
+            lassign $size width length segments
+            set extent [resistor $instance $size $x [expr {$y + $length / $segments / 2.0 + 0.4}] $flip]
         }
-        return $order
+        default {set extent [mos $instance $kind $size $x $y $flip]}
     }
-    set places [expr {2 * $count + 1}]
-    set middle $count
-    set others [lsearch -all -inline -not -exact [lsearch -all [lrepeat $places x] x] $middle]
-    foreach moments {2 1} {
-        foreach choice [choose $others $count] {
-            set rest [lmap place $others {expr {$place in $choice ? [continue] : $place}}]
-            set sums [lmap set [list $choice $rest] {
-                lmap power [lrange {1 2} 0 [expr {$moments - 1}]] {
-                    tcl::mathop::+ {*}[lmap place $set {expr {($place - $middle) ** $power}}]}}]
-            if {[lindex $sums 0] eq [lindex $sums 1]} {
-                return [lmap place [lsearch -all [lrepeat $places x] x] {
-                    expr {$place == $middle ? "d" : ($place in $choice ? "p" : "n")}}]
-            }
+
+    # a clamp's base is tied to its collector, so only its collector is wired
+    if {$kind eq "npn" && [dict get $terminals B] eq "vcc" && [dict get $terminals C] eq "vcc"} {
+        tie $instance
+        dict unset terminals B
+    }
+    record $instance $terminals
+    return $extent
+}
+
+# p places of a mirrored common-centroid row of count units a side about a middle that holds
+# no unit: the signs of the places 1 to count whose first moment is zero
+proc centroid_places {count} {
+    for {set mask 0} {$mask < 1 << $count} {incr mask} {
+        set places [lmap k [lsearch -all [lrepeat $count x] x] {expr {$mask >> $k & 1 ? $k + 1 : -$k - 1}}]
+        if {[tcl::mathop::+ {*}$places] == 0} {
+            return $places
         }
     }
     error "no common-centroid order for $count units a side"
 }
 
-proc choose {items count} {
-    if {$count == 0} {
-        return [list {}]
-    }
-    set result {}
-    for {set i 0} {$i <= [llength $items] - $count} {incr i} {
-        foreach rest [choose [lrange $items [expr {$i + 1}] end] [expr {$count - 1}]] {
-            lappend result [concat [lindex $items $i] $rest]
-        }
-    }
-    return $result
-}
-
 # build
 drc off
 load core
+set integrator [dict create]
+foreach {name size terminals} $integrator_npn {
+    dict set integrator $name [list npn $size $terminals]
+}
+foreach {name kind size terminals} $integrator_mos {
+    dict set integrator $name [list $kind $size $terminals]
+}
+foreach {name size terminals} $integrator_rsil {
+    dict set integrator $name [list rsil $size $terminals]
+}
 
 set npn_pitch [expr {6.7 + $npn_gap}]
 proc column {side k} {
     global centre_gap npn_pitch
     return [expr {($side eq "p" ? -1 : 1) * ($centre_gap / 2.0 + ($k + 0.5) * $npn_pitch)}]
 }
-set half_width [expr {$centre_gap / 2.0 + 2 * $gm_side / 2 * $npn_pitch}]
+set half_width [expr {$centre_gap / 2.0 + $gm_side * $npn_pitch}]
+set gnd_riser [expr {([column n 5] + [column n 6]) / 2.0}]
+set vcc_riser [expr {$gnd_riser + 1.4}]
+
+# heights of the gm and switch part, from the bottom
+set npn_height 7.11
+set collector_lines {ia_p ia_n ib_n ib_p}
+set y_collectors 2.0
+set y_lower [expr {$y_collectors + [llength $collector_lines] * $quiet_pitch}]
+set shared_lines {inp inn ea_p ea_n eb_p eb_n}
+set y_shared [expr {$y_lower + $npn_height + 0.8}]
+set y_upper [expr {$y_shared + [llength $shared_lines] * $line_pitch + 0.5}]
+set y_emitters [expr {$y_upper + $npn_height + 0.8}]
+set trk_lines {trka_p trka_n trkb_p trkb_n}
+set y_quads [expr {$y_emitters + 6 * $quiet_pitch + 0.3}]
 
 # gm: two rows, the lower one flipped so that both rows face one shared set of base and emitter
 # lines; each row half holds an ABBA of one side of pair A and one side of pair B, and the
@@ -480,7 +488,6 @@ set rows_of_sides {
     lower {p {ap bn} n {an bp}}
 }
 set count [dict create an 0 ap 0 bn 0 bp 0]
-set gm_rows [dict create upper {} lower {}]
 foreach row {upper lower} {
     foreach side {p n} {
         lassign [dict get $rows_of_sides $row $side] first second
@@ -489,25 +496,10 @@ foreach row {upper lower} {
             lassign [dict get $gm_sides $kind] pair offset collector base emitter
             dict incr count $kind
             set name gm_$pair[expr {$offset - 1 + [dict get $count $kind]}]
-            dict set gm_rows $row $name [list [column $side $k] C $collector B $base E $emitter]
+            npn $name $gm_npn [column $side $k] [expr {$row eq "upper" ? $y_upper : $y_lower}] [expr {$row eq "lower"}]
+            record $name [list C $collector B $base E $emitter]
+            lappend gm_row($row) $name
         }
-    }
-}
-
-# heights of the gm and switch part, from the bottom
-set y_collectors 2.0
-set collector_lines {ia_p ia_n ib_n ib_p}
-set y_lower [expr {$y_collectors + [llength $collector_lines] * $quiet_pitch}]
-set npn_height 7.11
-set y_shared [expr {$y_lower + $npn_height + 0.8}]
-set shared_lines {inp inn ea_p ea_n eb_p eb_n}
-set y_upper [expr {$y_shared + [llength $shared_lines] * $line_pitch + 0.5}]
-set y_emitters [expr {$y_upper + $npn_height + 0.8}]
-set y_quads [expr {$y_emitters + 2 * $quiet_pitch + 4 * $quiet_pitch + 0.3}]
-
-dict for {row devices} $gm_rows {
-    dict for {name device} $devices {
-        npn $name $gm_npn [lindex $device 0] [expr {$row eq "upper" ? $y_upper : $y_lower}] [expr {$row eq "lower"}]
     }
 }
 
@@ -516,32 +508,16 @@ dict for {row devices} $gm_rows {
 set quad_order {QA1 QB3 QB3 QA1 QA2 QB4 QB4 QA2}
 set quad_mirror {QA1 QA3 QB3 QB1 QA2 QA4 QB4 QB2}
 set copies [dict create]
-set quad_devices [dict create]
 foreach side {p n} {
-    for {set k 0} {$k < 2 * $quad_copies * 2} {incr k} {
-        set quad [lindex $quad_order $k]
+    foreach quad $quad_order k [lsearch -all $quad_order *] {
         if {$side eq "n"} {
             set quad [dict get $quad_mirror $quad]
         }
         dict incr copies $quad
         set name switch_${quad}_[dict get $copies $quad]
         npn $name $quad_npn [column $side $k] $y_quads
-        dict set quad_devices $name [dict get $quads $quad]
+        record $name [dict get $quads $quad]
     }
-}
-
-# nets of a row's terminals, collected into pad lists
-proc terminals {devices net {side ""}} {
-    set names {}
-    dict for {name device} $devices {
-        foreach {terminal value} [lrange $device end-5 end] {
-            set x [lindex [pins $name.$terminal] 0 0]
-            if {$value eq $net && ($side eq "" || ($side eq "p") == ($x < 0))} {
-                lappend names $name.$terminal
-            }
-        }
-    }
-    return [pins {*}$names]
 }
 
 # gm resistors stand at the outer ends of the gm rows; R1 is the upper head
@@ -551,7 +527,6 @@ set gm_resistors {
     n {RDB {degeneration eb_p eb_n} RTAN {gm_tail ea_n gnd} RTBN {gm_tail eb_n gnd}}
 }
 set y_middle [expr {($y_lower + $y_upper + $npn_height) / 2.0}]
-set resistor_nets [dict create]
 dict for {side resistors} $gm_resistors {
     set sign [expr {$side eq "p" ? -1 : 1}]
     set x [expr {$half_width + 0.6}]
@@ -560,31 +535,15 @@ dict for {side resistors} $gm_resistors {
         set width [lindex [set $size] 0]
         set x [expr {$x + $width / 2.0 + 0.9}]
         resistor gm_$name [concat [set $size] 1] [expr {$sign * $x}] $y_middle
+        record gm_$name [list R1 $high R2 $low]
         set x [expr {$x + $width / 2.0}]
-        dict lappend resistor_nets $high gm_$name.R1
-        dict lappend resistor_nets $low gm_$name.R2
     }
-    set edge($side) [expr {$x + 1.0}]
-}
-proc resistor_pins {net {side ""}} {
-    global resistor_nets
-    if {![dict exists $resistor_nets $net]} {
-        return {}
-    }
-    set result {}
-    foreach pin [pins {*}[dict get $resistor_nets $net]] {
-        if {$side eq "" || ($side eq "p") == ([lindex $pin 0] < 0)} {
-            lappend result $pin
-        }
-    }
-    return $result
 }
 
 # shared base and emitter lines between the gm rows
 foreach net $shared_lines {
     set y [expr {$y_shared + [lsearch $shared_lines $net] * $line_pitch}]
-    bus $net $y [concat [terminals [dict get $gm_rows lower] $net] [terminals [dict get $gm_rows upper] $net] \
-        [resistor_pins $net]]
+    bus $net $y [pads $net {gm_*}]
     if {$net in {inp inn}} {
         label_port $net metal4 0 $y
     }
@@ -596,260 +555,164 @@ set risers {ia_p -0.6 ib_n -1.5 ia_n 0.6 ib_p 1.5}
 foreach net $collector_lines {
     set y [expr {$y_collectors + [lsearch $collector_lines $net] * $quiet_pitch}]
     set x [dict get $risers $net]
-    set side [expr {$x < 0 ? "p" : "n"}]
-    bus $net $y [terminals [dict get $gm_rows lower] $net] $x
+    bus $net $y [pads $net $gm_row(lower)] $x
     set y_top [expr {$y_emitters + ($net in {ib_n ib_p}) * $quiet_pitch}]
-    stack $x $y 4 5
-    wire m5 $x $y $x $y_top
-    stack $x $y_top 4 5
-    bus $net $y_top [concat [terminals [dict get $gm_rows upper] $net] [terminals $quad_devices $net]] $x
+    riser $x $y $y_top
+    bus $net $y_top [concat [pads $net $gm_row(upper)] [pads $net {switch_*}]] $x
 }
 
 # quad bases
-set trk_lines {trka_p trka_n trkb_p trkb_n}
 foreach net $trk_lines {
     set y [expr {$y_emitters + (2 + [lsearch $trk_lines $net]) * $quiet_pitch}]
-    bus $net $y [terminals $quad_devices $net]
-    label_port $net metal4 [expr {[lindex [terminals $quad_devices $net] 0 0]}] $y
+    bus $net $y [pads $net {switch_*}]
+    label_port $net metal4 [lindex [pads $net {switch_*}] 0 0] $y
 }
 
 # gm tails and terminations under the collector lines
 set y_gnd_gm 0.3
 foreach side {p n} {
-    supply_bus gnd $y_gnd_gm [resistor_pins gnd $side] $side
+    supply_bus gnd $y_gnd_gm [pads gnd {gm_*} $side] $side
 }
-bus vcmi [expr {$y_gnd_gm + $line_pitch}] [resistor_pins vcmi]
-label_port vcmi metal4 [expr {([lindex [resistor_pins vcmi] 0 0] + [lindex [resistor_pins vcmi] 1 0]) / 2.0}] [expr {$y_gnd_gm + $line_pitch}]
+set y [expr {$y_gnd_gm + $line_pitch}]
+bus vcmi $y [pads vcmi]
+label_port vcmi metal4 [expr {([lindex [pads vcmi] 0 0] + [lindex [pads vcmi] 1 0]) / 2.0}] $y
 
 # integration nodes: metal4 lines over the quads join the quad collectors, the cap_cmim units and
 # the switches, and the outer quads' collectors take vcc beside them. Over the lines the switches
 # sit in the middle of the cap_cmim row, the node switches beside the across switch and the units
 # in common centroid outside them; the switches' sources and wells take vcc over the row.
 set y_nodes [expr {$y_quads + $npn_height + 0.8}]
-set node_lines {x_p x_n}
 proc node_y {net} {
-    global y_nodes node_lines quiet_pitch
-    return [expr {$y_nodes + [lsearch $node_lines $net] * $quiet_pitch}]
+    global y_nodes quiet_pitch
+    return [expr {$y_nodes + ($net eq "x_n") * $quiet_pitch}]
 }
 set y_caps [expr {[node_y x_n] + 0.9 + 4.8}]
 set y_switches [expr {$y_caps - 3.5}]
 
-foreach {name kind size terminals} $integrator_mos {
-    dict set mos_of $name [list $kind $size $terminals]
-}
-foreach {name size terminals} $integrator_npn {
-    dict set npn_of $name [list $size $terminals]
-}
-foreach {name size terminals} $integrator_rsil {
-    dict set rsil_of $name [list $size $terminals]
-}
-proc mos_width {name} {
-    global mos_of label_at
-    lassign [dict get $mos_of $name] kind size
-    lassign $label_at([lindex [mos_cell $kind $size] 0],bbox) left - right
-    return [expr {$right - $left}]
-}
-proc mos_device {name x y} {
-    global mos_of pin_at
-    lassign [dict get $mos_of $name] kind size terminals
-    set extent [mos integrator_$name $kind $size $x $y 1]
-    foreach {terminal net} $terminals {
-        set pin_at($name,$terminal) $pin_at(integrator_$name,$terminal)
-    }
-    return $extent
-}
-set across [mos_width MRA]
-set node_switch [mos_width MRP]
+set across [lindex [mos_cell pmos [lindex [dict get $integrator MRA] 1]] 0]
+set node_switch [lindex [mos_cell pmos [lindex [dict get $integrator MRP] 1]] 0]
+set across [expr {[lindex $label_at($across,bbox) 2] - [lindex $label_at($across,bbox) 0]}]
+set node_switch [expr {[lindex $label_at($node_switch,bbox) 2] - [lindex $label_at($node_switch,bbox) 0]}]
 set switch_top 0
 foreach {name x} [list MRA 0 MRP [expr {-$across / 2.0 - 1.0 - $node_switch / 2.0}] \
         MRN [expr {$across / 2.0 + 1.0 + $node_switch / 2.0}]] {
-    lassign [mos_device $name $x $y_switches] left right height
+    lassign [device $name $x $y_switches 1] - height
     set switch_top [expr {max($switch_top, $y_switches + $height)}]
 }
 set switch_edge [expr {$across / 2.0 + 2.0 + $node_switch}]
 
 set cap_pitch 7.6
-set order [centroid_order $cap_side]
+set p_places [centroid_places $cap_side]
 set count [dict create p 0 n 0 d 0]
-set cap_pins [dict create x_p {} x_n {}]
-set middle [expr {[llength $order] / 2}]
-foreach place [concat $order d d] slot [concat [lsearch -all $order *] -1 [llength $order]] {
-    if {$slot == $middle} {
-        continue
-    }
-    set offset [expr {$slot - $middle}]
-    set x [expr {($offset < 0 ? -1 : 1) * ($switch_edge + 3.5 + (abs($offset) - 1) * $cap_pitch)}]
-    dict incr count $place
-    set name integrator_[string toupper C$place][dict get $count $place]
-    cap $name $x $y_caps
-    if {$place eq "d"} {
-        # a dummy's top plate is tied to its own bottom plate
-        wire m5 $x [lindex [pins $name.C1] 0 1] $x [expr {$y_caps - 3.0}] 0.9
-    } else {
-        dict lappend cap_pins x_$place {*}[pins $name.C1]
+foreach place [concat [lsearch -all [lrepeat $cap_side x] x] $cap_side] {
+    foreach sign {-1 1} {
+        set slot [expr {$sign * ($place + 1)}]
+        set kind [expr {$place == $cap_side ? "d" : ($slot in $p_places ? "p" : "n")}]
+        set x [expr {$sign * ($switch_edge + 3.5 + $place * $cap_pitch)}]
+        dict incr count $kind
+        set name integrator_[string toupper C$kind][dict get $count $kind]
+        cap $name $x $y_caps
+        if {$kind eq "d"} {
+            # a dummy's top plate is tied to its own bottom plate
+            wire m5 $x [lindex $pin_at($name,C1) 1] $x [expr {$y_caps - 3.0}] 0.9
+        } else {
+            record $name [list C1 x_$kind]
+        }
     }
 }
 
 # bottom plates joined on metal5 on each side of the switches and led to the gnd risers
-set cap_edge [expr {$switch_edge + $middle * $cap_pitch + 7.0}]
-set cap_ground {}
+set cap_edge [expr {$switch_edge + $cap_side * $cap_pitch + 7.0}]
 foreach sign {-1 1} {
     rect m5 [expr {$sign * $cap_edge}] [expr {$y_caps - 3.5}] [expr {$sign * $switch_edge}] [expr {$y_caps + 3.5}]
-    lappend cap_ground [list [expr {$sign * ($cap_edge - 0.6)}] [expr {$y_caps - 3.1}]]
+    wire m5 [expr {$sign * ($cap_edge - 0.6)}] [expr {$y_caps - 3.1}] [supply gnd $sign] [expr {$y_caps - 3.1}] 0.6
 }
 
 foreach side {p n} {
-    set net x_$side
-    set pads [concat [terminals $quad_devices $net] [dict get $cap_pins $net]]
-    foreach {name terminals} {MRP {D x_p} MRN {D x_n} MRA {S x_p D x_n}} {
-        foreach {terminal value} $terminals {
-            if {$value eq $net} {
-                lappend pads {*}[pins $name.$terminal]
-            }
-        }
-    }
     set x_riser($side) [expr {($side eq "p" ? -1 : 1) * ($switch_edge - 0.5)}]
-    bus $net [node_y $net] $pads $x_riser($side)
-}
-foreach side {p n} {
-    supply_bus vcc [node_y x_p] [terminals $quad_devices vcc $side] $side
-}
-foreach ground $cap_ground {
-    lassign $ground x y
-    wire m5 $x $y [supply gnd $x] $y 0.6
+    bus x_$side [node_y x_$side] [pads x_$side {switch_* integrator_C* integrator_MR*}] $x_riser($side)
+    supply_bus vcc [node_y x_p] [pads vcc {switch_*} $side] $side
 }
 
 # followers: four a side under and four over one shared line pair, the lower row flipped, so
-# that all bases meet on one x line and all emitters on one out line; beside them the clamp,
-# its base tied to its collector, under the line and the tail, flipped, over it
+# that all bases meet on one x line and all emitters on one out line; beside them the clamp
+# under the line and the tail, flipped, over it
 set y_gate [expr {max($y_caps + 3.5, $switch_top) + 0.8}]
 set y_followers [expr {$y_gate + 3.2 + $quiet_pitch + 0.6}]
 set follower_pitch [expr {7.74 + $npn_gap}]
-proc follower_column {side k} {
-    global centre_gap follower_pitch
-    return [expr {($side eq "p" ? -1 : 1) * ($centre_gap / 2.0 + ($k + 0.5) * $follower_pitch)}]
-}
 set y_node_top [expr {$y_followers + 7.2 + 0.8}]
 set y_out [expr {$y_node_top + $quiet_pitch}]
 set y_upper_followers [expr {$y_out + 0.8}]
-set followers [dict create lower {} upper {}]
 foreach side {p n} {
     set sign [expr {$side eq "p" ? -1 : 1}]
-    set net x_$side
-    set count 0
-    foreach row {lower upper} {
-        for {set k 0} {$k < $follower_side / 2} {incr k} {
-            set name integrator_QF$side[incr count]
-            npn $name $follower_npn [follower_column $side $k] \
-                [expr {$row eq "lower" ? $y_followers : $y_upper_followers}] [expr {$row eq "lower"}]
-            dict set followers $row $name [list C vcc B $net E out$side]
-        }
+    for {set k 0} {$k < $follower_side} {incr k} {
+        set row [expr {$k < $follower_side / 2 ? "lower" : "upper"}]
+        set x [expr {$sign * ($centre_gap / 2.0 + ($k % ($follower_side / 2) + 0.5) * $follower_pitch)}]
+        set name integrator_QF$side[expr {$k + 1}]
+        npn $name $follower_npn $x [expr {$row eq "lower" ? $y_followers : $y_upper_followers}] [expr {$row eq "lower"}]
+        record $name [list C vcc B x_$side E out$side]
+        lappend follower_row($row) $name
     }
-    set outer [expr {abs([follower_column $side 3]) + 3.87 + 1.2}]
-    set clamp [expr {$side eq "p" ? "QCP" : "QCN"}]
-    npn integrator_$clamp [lindex [dict get $npn_of $clamp] 0] [expr {$sign * ($outer + 3.35)}] $y_followers 1
-    tie integrator_$clamp
-    dict set followers lower integrator_$clamp [list C vcc B vcc E $net]
-    set tail [expr {$side eq "p" ? "QTP" : "QTN"}]
-    npn integrator_$tail [lindex [dict get $npn_of $tail] 0] [expr {$sign * ($outer + 3.87)}] $y_upper_followers 1
-    dict set followers upper integrator_$tail [lindex [dict get $npn_of $tail] 1]
+    set outer [expr {abs($x) + 3.87 + 1.2}]
+    device [expr {$side eq "p" ? "QCP" : "QCN"}] [expr {$sign * ($outer + 3.35)}] $y_followers 1
+    device [expr {$side eq "p" ? "QTP" : "QTN"}] [expr {$sign * ($outer + 3.87)}] $y_upper_followers 1
 }
+lappend follower_row(lower) integrator_QCP integrator_QCN
+lappend follower_row(upper) integrator_QTP integrator_QTN
 
 # x rises from the line over the quads to the line between the follower rows
-set both_rows [dict merge [dict get $followers lower] [dict get $followers upper]]
 foreach side {p n} {
     set x $x_riser($side)
-    stack $x [node_y x_$side] 4 5
-    wire m5 $x [node_y x_$side] $x $y_node_top
-    stack $x $y_node_top 4 5
-    bus x_$side $y_node_top [terminals $both_rows x_$side $side] $x
+    riser $x [node_y x_$side] $y_node_top
+    bus x_$side $y_node_top [pads x_$side {integrator_Q*}] $x
     label_port x_$side metal4 [expr {$x * 1.5}] $y_node_top
-    set pads [terminals $both_rows out$side $side]
-    bus out$side $y_out $pads
-    label_port out$side metal4 [lindex [lsort -real -index 0 $pads] [expr {$side eq "p" ? 0 : "end"}] 0] $y_out
+    set outs [pads out$side]
+    bus out$side $y_out $outs
+    label_port out$side metal4 [lindex [lsort -real -index 0 $outs] [expr {$side eq "p" ? 0 : "end"}] 0] $y_out
 }
 
 # over the followers: their collectors, the tails' bases and emitters, and the tail resistors
 # lying over the lines with their heads down
 set top_lines {vcc vbn et gnd}
-set y_top_lines [expr {$y_upper_followers + 8.7 + 0.8}]
 proc top_y {net} {
-    global y_top_lines top_lines line_pitch
-    return [expr {$y_top_lines + [lsearch $top_lines $net] * $line_pitch}]
+    global y_upper_followers top_lines line_pitch
+    return [expr {$y_upper_followers + 9.5 + [lsearch $top_lines $net] * $line_pitch}]
 }
 foreach side {p n} {
     set sign [expr {$side eq "p" ? -1 : 1}]
     set load [expr {$side eq "p" ? "RTP" : "RTN"}]
-    lassign [dict get $rsil_of $load] size terminals
-    lassign $size width length segments
-    set height [expr {$length / $segments + 0.8}]
-    resistor integrator_$load $size [expr {$sign * (abs($x_riser($side)) + 1.0 + $segments * ($width + 0.18) / 2.0)}] \
-        [expr {[top_y gnd] + 0.8 + $height / 2.0}] 1
-    set uppers [dict get $followers upper]
-    supply_bus vcc [top_y vcc] [terminals $uppers vcc $side] $side
-    bus et$side [top_y et] [concat [terminals $uppers et$side] [resistor_pins_of integrator_$load et$side]]
+    lassign [lindex [dict get $integrator $load] 1] width - segments
+    device $load [expr {$sign * (abs($x_riser($side)) + 1.0 + $segments * ($width + 0.18) / 2.0)}] \
+        [expr {[top_y gnd] + 0.8}] 1
+    supply_bus vcc [top_y vcc] [pads vcc $follower_row(upper) $side] $side
+    bus et$side [top_y et] [pads et$side]
 }
-supply_bus gnd [top_y gnd] [concat [resistor_pins_of integrator_RTP gnd] [resistor_pins_of integrator_RTN gnd]] {p n}
-set y_top [expr {[top_y gnd] + 0.8 + $height}]
-supply_bus vcc [expr {$y_gate + 3.2}] \
-    [concat [terminals [dict get $followers lower] vcc] [pins MRP.S MRP.B MRN.S MRN.B MRA.B]] {p n}
+supply_bus gnd [top_y gnd] [pads gnd {integrator_RT?}] {p n}
+supply_bus vcc [expr {$y_gate + 3.2}] [pads vcc [concat $follower_row(lower) integrator_MR?]] {p n}
 
 # reset driver and bias mirror, right of the node switches, in rows from the bottom with the lines
 # of each row pair between them; vbn reaches the core on a riser at the block's left edge
 set x_block 50.5
 set vbn_riser 49.3
-set driver [dict create]
 set driver_right 0
-proc driver_row {y devices} {
-    global x_block driver npn_of mos_of rsil_of device_box pin_at label_at
+proc driver_row {y names} {
+    global x_block driver_right integrator device_box label_at
     set x $x_block
     set top $y
-    foreach name $devices {
-        if {[dict exists $npn_of $name]} {
-            lassign [dict get $npn_of $name] size terminals
-            set cell [npn_cell $size]
-            lassign $device_box($cell) left - right
-            set width [expr {$right - $left}]
-            set height [npn integrator_$name $size [expr {$x + $width / 2.0}] $y]
-        } elseif {[dict exists $mos_of $name]} {
-            lassign [dict get $mos_of $name] kind size terminals
-            set cell [lindex [mos_cell $kind $size] 0]
-            lassign $label_at($cell,bbox) left bottom right top
-            set width [expr {$right - $left + 0.6}]
-            set height [expr {$top - $bottom}]
-            mos integrator_$name $kind $size [expr {$x + $width / 2.0}] $y [expr {$name eq "MU"}]
-        } else {
-            lassign [dict get $rsil_of $name] size terminals
-            lassign $size w l segments
-            set width [expr {$segments * ($w + 0.18)}]
-            set height [expr {$l / $segments + 0.8}]
-            resistor integrator_$name $size [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] \
-                [expr {$name in {RLOAD RCL}}]
+    foreach name $names {
+        lassign [dict get $integrator $name] kind size
+        switch $kind {
+            npn {lassign $device_box([npn_cell $size]) left - right}
+            rsil {lassign [list 0 - [expr {[lindex $size 2] * ([lindex $size 0] + 0.18)}]] left - right}
+            default {lassign $label_at([lindex [mos_cell $kind $size] 0],bbox) left - right}
         }
-        if {$name in {QCL QPC}} {
-            tie integrator_$name
-        }
-        foreach {terminal net} $terminals {
-            set pin_at($name,$terminal) $pin_at(integrator_$name,$terminal)
-        }
-        dict set driver $name $terminals
+        set width [expr {$right - $left + ($kind in {pmos nmos} ? 0.6 : 0)}]
+        lassign [device $name [expr {$x + $width / 2.0}] $y [expr {$name in {MU RLOAD RCL}}]] - height
         set x [expr {$x + $width + 1.2}]
         set top [expr {max($top, $y + $height)}]
     }
-    set ::driver_right [expr {max($::driver_right, $x)}]
+    set driver_right [expr {max($driver_right, $x)}]
     return $top
-}
-proc driver_pins {names net} {
-    global driver pin_at
-    set result {}
-    foreach name $names {
-        foreach {terminal value} [dict get $driver $name] {
-            if {$value eq $net && !($name in {QCL QPC} && $terminal eq "B")} {
-                lappend result $pin_at($name,$terminal)
-            }
-        }
-    }
-    return $result
 }
 
 # the driver pair's collectors meet the switches' gate line itself, so that the gate runs on one
@@ -865,53 +728,47 @@ if {[pair_y tail] < [node_y x_p] + 1.0} {
     error "the driver pair's lines reach the node lines"
 }
 driver_row $y_pair {QSA QSB}
-set switch_lines {gate pg cl}
 proc switch_y {net} {
-    global y_gate switch_lines quiet_pitch line_pitch
-    return [expr {$y_gate + ($net eq "gate" ? 0 : $quiet_pitch + ([lsearch $switch_lines $net] - 1) * $line_pitch)}]
+    global y_gate quiet_pitch line_pitch
+    return [expr {$y_gate + ($net eq "gate" ? 0 : $quiet_pitch + ($net eq "cl") * $line_pitch)}]
 }
-set y [driver_row [expr {[switch_y cl] + 0.6}] {MU RLOAD RCL QCL RPG QPC}]
-set y_driver_vcc [expr {$y + 0.8}]
+set y_driver_vcc [expr {[driver_row [expr {[switch_y cl] + 0.6}] {MU RLOAD RCL QCL RPG QPC}] + 0.8}]
 set y_driver_vbn [expr {$y_driver_vcc + $line_pitch}]
-set y [driver_row [expr {$y_driver_vbn + 0.6}] {MM1 MM2 RDROP RREF QREF}]
 set mirror_lines {pm pd sref md tail gnd}
-set y_mirror [expr {$y + 0.8}]
+set y_mirror [expr {[driver_row [expr {$y_driver_vbn + 0.6}] {MM1 MM2 RDROP RREF QREF}] + 0.8}]
 proc mirror_y {net} {
     global y_mirror mirror_lines line_pitch
     return [expr {$y_mirror + [lsearch $mirror_lines $net] * $line_pitch}]
 }
-set driver_top [driver_row [expr {[mirror_y gnd] + 0.6}] {MNT MN1}]
+driver_row [expr {[mirror_y gnd] + 0.6}] {MNT MN1}
 
+set pair {integrator_QSA integrator_QSB}
 foreach net $pair_lines {
-    bus $net [pair_y $net] [driver_pins {QSA QSB} $net] [expr {$net eq "tail" ? $driver_right : {}}]
+    bus $net [pair_y $net] [pads $net $pair] [expr {$net eq "tail" ? $driver_right : {}}]
     if {$net in {rst_p rst_n}} {
-        label_port $net metal4 [lindex [driver_pins {QSA QSB} $net] 0 0] [pair_y $net]
+        label_port $net metal4 [lindex [pads $net $pair] 0 0] [pair_y $net]
     }
 }
-bus gate $y_gate [concat [pins MRP.G MRA.G MRN.G] [driver_pins {QSA MU RLOAD RCL} gate]]
+bus gate $y_gate [pads gate]
 label_port gate metal4 0 $y_gate
 foreach net {pg cl} {
-    bus $net [switch_y $net] [driver_pins {QSB MU RLOAD RPG RCL QCL QPC} $net]
+    bus $net [switch_y $net] [pads $net]
 }
-supply_bus vcc $y_driver_vcc [driver_pins {MU RLOAD RPG QCL QPC MM1 MM2} vcc] n
-bus vbn $y_driver_vbn [driver_pins {QREF} vbn] $vbn_riser
+set mirror {integrator_MM? integrator_RDROP integrator_RREF integrator_QREF integrator_MN*}
+supply_bus vcc $y_driver_vcc [pads vcc {integrator_MU integrator_RLOAD integrator_RPG integrator_QCL integrator_QPC integrator_MM?}] n
+bus vbn $y_driver_vbn [pads vbn integrator_QREF] $vbn_riser
 foreach net $mirror_lines {
-    set pads [driver_pins {MM1 MM2 RDROP RREF QREF MNT MN1} $net]
     switch $net {
-        gnd {supply_bus gnd [mirror_y gnd] $pads n}
-        tail {bus tail [mirror_y tail] $pads $driver_right}
-        default {bus $net [mirror_y $net] $pads}
+        gnd {supply_bus gnd [mirror_y gnd] [pads gnd $mirror] n}
+        tail {bus tail [mirror_y tail] [pads tail $mirror] $driver_right}
+        default {bus $net [mirror_y $net] [pads $net $mirror]}
     }
 }
-stack $driver_right [pair_y tail] 4 5
-wire m5 $driver_right [pair_y tail] $driver_right [mirror_y tail]
-stack $driver_right [mirror_y tail] 4 5
+riser $driver_right [pair_y tail] [mirror_y tail]
 
 # vbn joins the follower tails on the line over the followers and the reference in the block
-stack $vbn_riser [top_y vbn] 4 5
-wire m5 $vbn_riser [top_y vbn] $vbn_riser $y_driver_vbn
-stack $vbn_riser $y_driver_vbn 4 5
-bus vbn [top_y vbn] [pins integrator_QTP.B integrator_QTN.B] $vbn_riser
+riser $vbn_riser [top_y vbn] $y_driver_vbn
+bus vbn [top_y vbn] [pads vbn {integrator_QT?}] $vbn_riser
 label_port vbn metal4 0 [top_y vbn]
 
 # supply risers
