@@ -24,7 +24,7 @@ set cap_unit {5.8 5.8}
 set cap_side 3
 
 # integrator devices: name, kind, size and terminals
-# npn size is {model Nx le}, rsil {w l segments}
+# npn size is {model Nx le}, rsil {w l segments} and lying where it lies along the row
 set integrator_npn {
     QCP  {npn13G2 1 0.9}   {C vcc B vcc E x_p}
     QCN  {npn13G2 1 0.9}   {C vcc B vcc E x_n}
@@ -52,13 +52,13 @@ set integrator_mos {
 }
 
 set integrator_rsil {
-    RTP   {2 41.3 8}   {R1 etp R2 gnd}
-    RTN   {2 41.3 8}   {R1 etn R2 gnd}
-    RREF  {0.5 93 8}   {R1 sref R2 gnd}
-    RDROP {0.5 215 20} {R1 pd R2 md}
-    RLOAD {1 35 4}     {R1 vcc R2 gate}
-    RPG   {2 23 3}     {R1 vcc R2 pg}
-    RCL   {4 8.5 2}    {R1 cl R2 gate}
+    RTP   {2 41.3 1 lying}  {R1 etp R2 gnd}
+    RTN   {2 41.3 1 lying}  {R1 etn R2 gnd}
+    RREF  {0.5 93 1 lying}  {R1 sref R2 gnd}
+    RDROP {0.5 215 2 lying} {R1 pd R2 md}
+    RLOAD {1 35 1 lying}    {R1 vcc R2 gate}
+    RPG   {2 23 1 lying}    {R1 vcc R2 pg}
+    RCL   {4 8.5 1 lying}   {R1 cl R2 gate}
 }
 
 set ports {inp inn trka_p trka_n trkb_p trkb_n rst_p rst_n x_p x_n gate outp outn vcmi vbn vcc gnd}
@@ -369,27 +369,45 @@ proc mos {name kind size x y {drains_low 0}} {
 
 # rsil in segments side by side, joined head to head into one series resistor; the device is
 # centred on x and y, and R1 and R2 are the free heads of the first and the last segment, on top
-# unless the resistor is drawn heads down
+# unless the resistor is drawn heads down. A lying resistor is turned a quarter clockwise, its
+# heads to the right (or left). Every segment adds two heads' resistance, so long resistors lie
+# in one piece where they fit.
+proc turned {lying x y u v} {
+    return [expr {$lying ? [list [expr {$x + $v}] [expr {$y - $u}]] : [list [expr {$x + $u}] [expr {$y + $v}]]}]
+}
+
 proc resistor {name size x y {down 0}} {
     global pin_at
-    lassign $size width length segments
+    lassign $size width length segments lying
+    set lying [expr {$lying eq "lying"}]
     set piece [expr {$length / double($segments)}]
     set cell [generated_cell rsil [list w $width l $piece nx $segments bar 0 guard 0] {}]
-    place $cell $name $x $y
+    place $cell $name $x $y [expr {$lying ? 90 : ""}]
     set pitch [expr {$width + 0.18}]
     set head [expr {($down ? -1 : 1) * ($piece / 2.0 + 0.2)}]
     for {set k 0} {$k < $segments - 1} {incr k} {
-        set xk [expr {$x + ($k - ($segments - 1) / 2.0) * $pitch}]
-        set yk [expr {$y + ($k % 2 ? $head : -$head)}]
-        rect m1 $xk [expr {$yk - 0.105}] [expr {$xk + $pitch}] [expr {$yk + 0.105}]
-        rect m2 $xk [expr {$yk - 0.145}] [expr {$xk + $pitch}] [expr {$yk + 0.145}]
+        set u [expr {($k - ($segments - 1) / 2.0) * $pitch}]
+        set v [expr {$k % 2 ? $head : -$head}]
+        rect m1 {*}[turned $lying $x $y $u [expr {$v - 0.105}]] {*}[turned $lying $x $y [expr {$u + $pitch}] [expr {$v + 0.105}]]
+        rect m2 {*}[turned $lying $x $y $u [expr {$v - 0.145}]] {*}[turned $lying $x $y [expr {$u + $pitch}] [expr {$v + 0.145}]]
     }
-    set pin_at($name,R1) [list [expr {$x - ($segments - 1) / 2.0 * $pitch}] [expr {$y + $head}]]
-    set pin_at($name,R2) [list [expr {$x + ($segments - 1) / 2.0 * $pitch}] [expr {$y + ($segments % 2 ? -$head : $head)}]]
+    set last [expr {($segments - 1) / 2.0 * $pitch}]
+    set pin_at($name,R1) [turned $lying $x $y -$last $head]
+    set pin_at($name,R2) [turned $lying $x $y $last [expr {$segments % 2 ? -$head : $head}]]
     foreach end {R1 R2} {
         stack {*}$pin_at($name,$end) 2 3
     }
-    return [list [expr {$segments * $pitch}] [expr {2 * abs($head) + 0.2}]]
+
+    # both heads of an even lying resistor sit over each other, so the first is led further out
+    if {$lying && $segments % 2 == 0} {
+        lassign $pin_at($name,R1) x1 y1
+        set x2 [expr {$x1 + ($head > 0 ? 0.7 : -0.7)}]
+        wire m3 $x1 $y1 $x2 $y1
+        set pin_at($name,R1) [list $x2 $y1]
+        stack $x2 $y1 3 3
+    }
+    set extent [list [expr {$segments * $pitch}] [expr {2 * abs($head) + 0.2}]]
+    return [expr {$lying ? [lreverse $extent] : $extent}]
 }
 
 # cap_cmim centred on x and y; the top plate leaves on a TopMetal1 tab under the unit
@@ -418,8 +436,9 @@ proc device {name x y {flip 0}} {
     switch $kind {
         npn {set extent [npn $instance $size $x $y $flip]}
         rsil {
-            lassign $size width length segments
-            set extent [resistor $instance $size $x [expr {$y + $length / $segments / 2.0 + 0.4}] $flip]
+            lassign $size width length segments lying
+            set half [expr {$lying eq "lying" ? $segments * ($width + 0.18) / 2.0 : $length / $segments / 2.0 + 0.4}]
+            set extent [resistor $instance $size $x [expr {$y + $half}] $flip]
         }
         default {set extent [mos $instance $kind $size $x $y $flip]}
     }
@@ -672,7 +691,7 @@ foreach side {p n} {
 }
 
 # over the followers: their collectors, the tails' bases and emitters, and the tail resistors
-# lying over the lines with their heads down
+# lying over the lines, one over the other, each with its head for the emitter over its tail
 set top_lines {vcc vbn et gnd}
 proc top_y {net} {
     global y_upper_followers top_lines line_pitch
@@ -681,12 +700,13 @@ proc top_y {net} {
 foreach side {p n} {
     set sign [expr {$side eq "p" ? -1 : 1}]
     set load [expr {$side eq "p" ? "RTP" : "RTN"}]
-    lassign [lindex [dict get $integrator $load] 1] width - segments
-    device $load [expr {$sign * (abs($x_riser($side)) + 1.0 + $segments * ($width + 0.18) / 2.0)}] \
-        [expr {[top_y gnd] + 0.8}] 1
+    lassign [lindex [dict get $integrator $load] 1] - length
+    set x [expr {[lindex [pads et$side integrator_QT?] 0 0] - $sign * ($length / 2.0 + 0.2)}]
+    lassign [device $load $x [expr {[top_y gnd] + 0.8 + ($side eq "n") * 2.6}] [expr {$side eq "p"}]] - height
     supply_bus vcc [top_y vcc] [pads vcc $follower_row(upper) $side] $side
     bus et$side [top_y et] [pads et$side]
 }
+set y_top [expr {[top_y gnd] + 0.8 + 2.6 + $height}]
 supply_bus gnd [top_y gnd] [pads gnd {integrator_RT?}] {p n}
 supply_bus vcc [expr {$y_gate + 3.2}] [pads vcc [concat $follower_row(lower) integrator_MR?]] {p n}
 
@@ -703,11 +723,11 @@ proc driver_row {y names} {
         lassign [dict get $integrator $name] kind size
         switch $kind {
             npn {lassign $device_box([npn_cell $size]) left - right}
-            rsil {lassign [list 0 - [expr {[lindex $size 2] * ([lindex $size 0] + 0.18)}]] left - right}
+            rsil {lassign [list 0 - [expr {[lindex $size 3] eq "lying" ? [lindex $size 1] + 0.9 : [lindex $size 2] * ([lindex $size 0] + 0.18)}]] left - right}
             default {lassign $label_at([lindex [mos_cell $kind $size] 0],bbox) left - right}
         }
         set width [expr {$right - $left + ($kind in {pmos nmos} ? 0.6 : 0)}]
-        lassign [device $name [expr {$x + $width / 2.0}] $y [expr {$name in {MU RLOAD RCL}}]] - height
+        lassign [device $name [expr {$x + $width / 2.0}] $y [expr {$name in {MU}}]] - height
         set x [expr {$x + $width + 1.2}]
         set top [expr {max($top, $y + $height)}]
     }
@@ -716,8 +736,9 @@ proc driver_row {y names} {
 }
 
 # the driver pair's collectors meet the switches' gate line itself, so that the gate runs on one
-# straight line; the tail sink sits on top of the block with the mirror and reaches the pair's
-# emitters on a riser at the block's right edge
+# straight line, and the lying load resistors sit just over that line; the tail sink sits on top of
+# the block with the mirror and reaches the pair's emitters on a riser at the block's right edge,
+# and the long mirror resistors lie along the top of the core
 set y_pair [expr {$y_gate - 0.8 - 11.2}]
 set pair_lines {tail rst_n rst_p}
 proc pair_y {net} {
@@ -730,17 +751,25 @@ if {[pair_y tail] < [node_y x_p] + 1.0} {
 driver_row $y_pair {QSA QSB}
 proc switch_y {net} {
     global y_gate quiet_pitch line_pitch
-    return [expr {$y_gate + ($net eq "gate" ? 0 : $quiet_pitch + ($net eq "cl") * $line_pitch)}]
+    return [expr {$y_gate + [dict get [list gate 0 pg $quiet_pitch cl [expr {$quiet_pitch + $line_pitch}] vcc 3.2] $net]}]
 }
-set y_driver_vcc [expr {[driver_row [expr {[switch_y cl] + 0.6}] {MU RLOAD RCL QCL RPG QPC}] + 0.8}]
+set y [driver_row [expr {[switch_y vcc] + 0.6}] {RLOAD RPG}]
+set y_driver_vcc [expr {[driver_row [expr {$y + 0.8}] {MU RCL QCL QPC}] + 0.8}]
 set y_driver_vbn [expr {$y_driver_vcc + $line_pitch}]
 set mirror_lines {pm pd sref md tail gnd}
-set y_mirror [expr {[driver_row [expr {$y_driver_vbn + 0.6}] {MM1 MM2 RDROP RREF QREF}] + 0.8}]
+set y_mirror [expr {[driver_row [expr {$y_driver_vbn + 0.6}] {MM1 MM2 QREF}] + 0.8}]
 proc mirror_y {net} {
     global y_mirror mirror_lines line_pitch
     return [expr {$y_mirror + [lsearch $mirror_lines $net] * $line_pitch}]
 }
-driver_row [expr {[mirror_y gnd] + 0.6}] {MNT MN1}
+set y_strip [expr {max([driver_row [expr {[mirror_y gnd] + 0.6}] {MNT MN1}], $y_top) + 0.8}]
+lassign [lindex [dict get $integrator RREF] 1] - length
+device RREF [expr {-$gnd_riser + $length / 2.0 + 0.2}] $y_strip
+lassign [lindex [dict get $integrator RDROP] 1] - length
+device RDROP [expr {$x_block + 2.0 - $length / 4.0 - 0.2}] [expr {$y_strip + 1.4}]
+
+# the reference resistor's far head lands on the gnd riser itself
+stack {*}$pin_at(integrator_RREF,R2) 3 5
 
 set pair {integrator_QSA integrator_QSB}
 foreach net $pair_lines {
@@ -754,12 +783,13 @@ label_port gate metal4 0 $y_gate
 foreach net {pg cl} {
     bus $net [switch_y $net] [pads $net]
 }
-set mirror {integrator_MM? integrator_RDROP integrator_RREF integrator_QREF integrator_MN*}
-supply_bus vcc $y_driver_vcc [pads vcc {integrator_MU integrator_RLOAD integrator_RPG integrator_QCL integrator_QPC integrator_MM?}] n
+supply_bus vcc [switch_y vcc] [pads vcc {integrator_RLOAD integrator_RPG integrator_MU}] n
+supply_bus vcc $y_driver_vcc [pads vcc {integrator_QCL integrator_QPC integrator_MM?}] n
 bus vbn $y_driver_vbn [pads vbn integrator_QREF] $vbn_riser
+set mirror {integrator_MM? integrator_RDROP integrator_RREF integrator_QREF integrator_MN*}
 foreach net $mirror_lines {
     switch $net {
-        gnd {supply_bus gnd [mirror_y gnd] [pads gnd $mirror] n}
+        gnd {supply_bus gnd [mirror_y gnd] [pads gnd {integrator_MN*}] n}
         tail {bus tail [mirror_y tail] [pads tail $mirror] $driver_right}
         default {bus $net [mirror_y $net] [pads $net $mirror]}
     }
@@ -774,7 +804,7 @@ label_port vbn metal4 0 [top_y vbn]
 # supply risers
 foreach sign {-1 1} {
     wire m5 [expr {$sign * $vcc_riser}] $y_nodes [expr {$sign * $vcc_riser}] [expr {max([top_y vcc], $y_driver_vcc)}] 0.6
-    wire m5 [expr {$sign * $gnd_riser}] $y_gnd_gm [expr {$sign * $gnd_riser}] [expr {max([top_y gnd], [mirror_y gnd])}] 0.6
+    wire m5 [expr {$sign * $gnd_riser}] $y_gnd_gm [expr {$sign * $gnd_riser}] [expr {$sign < 0 ? $y_strip : [mirror_y gnd]}] 0.6
 }
 label_port vcc metal5 $vcc_riser [top_y vcc]
 label_port gnd metal5 $gnd_riser [top_y gnd]
