@@ -259,10 +259,16 @@ proc npn {name size x y {flip 0}} {
     lassign $device_pin($cell,C) - - cy1 - cy2
     lassign $device_pin($cell,E) - ex1 ey1 ex2 ey2
     set centre [expr {$ox + ($bx1 + $bx2) / 2.0}]
-    set spread [expr {$ex2 - $ex1 > 2.0 && $bx2 - $bx1 > 1.0 && $bx2 - $bx1 < 1.5}]
     set hand [expr {$x > 0 ? -1 : 1}]
+    if {$bx2 - $bx1 > 1.5} {
+        lassign {0.7 0.7} to_base to_emitter
+    } elseif {$ex2 - $ex1 > 2.0} {
+        lassign {0.3 0.95} to_base to_emitter
+    } else {
+        lassign {0 0.65} to_base to_emitter
+    }
 
-    set xb [expr {$centre - 0.3 * $spread * $hand}]
+    set xb [expr {$centre - $to_base * $hand}]
     set yb [expr {$oy + $sign * ($by1 - 0.1)}]
     rect m1 [expr {$xb - 0.19}] [expr {$oy + $sign * ($by1 - 0.29)}] [expr {$xb + 0.19}] [expr {$oy + $sign * $by2}]
     stack $xb $yb 1 3
@@ -274,19 +280,20 @@ proc npn {name size x y {flip 0}} {
     stack $xc $yc 1 3
     set pin_at($name,C) [list $xc $yc]
 
-    set xe [expr {$centre + (0.65 + 0.3 * $spread) * $hand}]
+    set xe [expr {$centre + $to_emitter * $hand}]
     set ye [expr {$oy + $sign * ($ey1 + $ey2) / 2.0}]
     stack $xe $ye 2 3
     set pin_at($name,E) [list $xe $ye]
     return [list [expr {$right - $left}] [expr {$top - $bottom}]]
 }
 
-# a base tied to its collector on metal3, round the device's collector side
+# a base tied to its collector on metal3, round the side away from the emitter
 proc tie {name} {
     global pin_at
     lassign $pin_at($name,B) xb yb
     lassign $pin_at($name,C) xc yc
-    set x [expr {$xb + ($xc < $xb ? -1.3 : 1.3)}]
+    lassign $pin_at($name,E) xe
+    set x [expr {$xc + ($xe > $xc ? -0.7 : 0.7)}]
     wire m3 $xb $yb $x $yb
     wire m3 $x $yb $x $yc
     wire m3 $x $yc $xc $yc
