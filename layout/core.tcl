@@ -346,9 +346,9 @@ proc mos {name kind size x y {drains_low 0}} {
         square via1 [expr {$x + $x0 + $i * $pitch}] [expr {$i % 2 ? $ys : $yd}] $cut
     }
 
-    # pads of gate, drain, source and bulk from the middle, mirrored in the x_n half; a device on
-    # the axis has its drain and source pads mirrored about its middle
-    set offsets [expr {$centre == 0 ? {0 0.65 -0.65 0} : {0.325 0.975 -0.325 -0.975}}]
+    # pads of gate, drain, source and bulk from the middle, mirrored in the x_n half; where the gate
+    # leads up and the drain down, the gate pad moves over the drain's, away from the source's stub
+    set offsets [expr {$drains_low == 2 ? {0.975 0.975 -0.325 -0.975} : {0.325 0.975 -0.325 -0.975}}]
     lassign [lmap offset $offsets {expr {$centre > 0 ? -$offset : $offset}}] to_gate to_drain to_source to_bulk
 
     # the generator's gate bars on metal2 are covered whole, so that no notch is left
@@ -622,7 +622,7 @@ set node_switch [expr {[lindex $label_at($node_switch,bbox) 2] - [lindex $label_
 set switch_top 0
 foreach {name x} [list MRA 0 MRP [expr {-$across / 2.0 - 1.0 - $node_switch / 2.0}] \
         MRN [expr {$across / 2.0 + 1.0 + $node_switch / 2.0}]] {
-    lassign [device $name $x $y_switches 1] - height
+    lassign [device $name $x $y_switches 2] - height
     set switch_top [expr {max($switch_top, $y_switches + $height)}]
 }
 set switch_edge [expr {$across / 2.0 + 2.0 + $node_switch}]
