@@ -734,7 +734,7 @@ proc driver_row {y names} {
             default {lassign $label_at([lindex [mos_cell $kind $size] 0],bbox) left - right}
         }
         set width [expr {$right - $left + ($kind in {pmos nmos} ? 0.6 : 0)}]
-        lassign [device $name [expr {$x + $width / 2.0}] $y [expr {$name in {MU}}]] - height
+        lassign [device $name [expr {$x + $width / 2.0}] $y [expr {$name eq "MU"}]] - height
         set x [expr {$x + $width + 1.2}]
         set top [expr {max($top, $y + $height)}]
     }
