@@ -2,7 +2,7 @@
 set gm_side 8
 set gm_npn {npn13G2 1 0.9}
 set termination {2 13.1}
-set degeneration {1 20.3}
+set degeneration {1 24.4}
 set gm_tail {1 20.3}
 
 # gm sides: collector, base and emitter of each half of pairs A and B
