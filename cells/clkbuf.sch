@@ -97,11 +97,11 @@ C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l43 lab=esp}
 C {lab_pin.sym} 620 0 0 0 {name=l44 lab=gnd}
 T {npn13G2v because its collector sits one vbe under vcc} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RSP w=2u l=65u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RSP w=2u l=52u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l45 lab=esp}
 C {lab_pin.sym} 800 30 0 0 {name=l46 lab=gnd}
-T {about 1.2 mA: the slower rst_p fall delays the reset turn-on and pays for the rst_n sink} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 0 0 0 {name=RSD w=1u l=32.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {about 1.5 mA: rst_p must fall fast enough into the driver base charge for the reset gate to reach its clamp in time, and 1.2 mA left the nodes unreset at slow_hot} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 0 0 0 {name=RSD w=1u l=40u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l47d lab=rst_n}
 C {lab_pin.sym} 1200 30 0 0 {name=l50d lab=dn}
 C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=QDN model=npn13G2 spiceprefix=X Nx=4}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1320 30 0 0 {name=l53d lab=gnd}
 C {lab_pin.sym} 1320 0 0 0 {name=l54d lab=gnd}
 C {lab_pin.sym} 1020 -30 0 0 {name=l47 lab=rst_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l50 lab=gnd}
-T {rst_n sink of about 2.4 mA through 230 ohm of rsil into a diode: it clears the driver base charge for the release, and its current follows 1/rsil and the supply less a Vbe, so the release slows at the slow corners and at low supply as delay_b does, and the gap stays within 3 to 7 ps over corners} 940 50 0 0 0.2 0.2 {}
+T {rst_n sink of about 1.9 mA through 280 ohm of rsil into a diode: it clears the driver base charge for the release, and its current follows 1/rsil and the supply less a Vbe, so the release slows at the slow corners and at low supply as delay_b does, and the gap stays within 3 to 7 ps over corners} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 220 0 0 {name=l53 lab=clk_p}
 C {lab_pin.sym} 200 280 0 0 {name=l54 lab=gnd}
