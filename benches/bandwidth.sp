@@ -16,8 +16,8 @@ set trim_target = 20e-12
 source benches/trim.ngs
 
 * three settling periods and eight held samples at each frequency, every 0.5 GHz up to 6.25 GHz
-* and sparser above for the 9 GHz row
-foreach m 3 5 7 9 11 13 19 21 23 25 27 29 35 37 41 45 51 59
+* and sparser above, up to 18.75 GHz, since at typ and the fast corners the band reaches past 14.75 GHz
+foreach m 3 5 7 9 11 13 19 21 23 25 27 29 35 37 41 45 51 59 61 67 71 75
   let fin_now = $m * 250e6
   alterparam fin = $&fin_now
   reset

@@ -101,7 +101,7 @@ C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RSP w=2u l=52u model=rsil body=gnd spicep
 C {lab_pin.sym} 800 -30 0 0 {name=l45 lab=esp}
 C {lab_pin.sym} 800 30 0 0 {name=l46 lab=gnd}
 T {about 1.5 mA: rst_p must fall fast enough into the driver base charge for the reset gate to reach its clamp in time, and 1.2 mA left the nodes unreset at slow_hot} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 0 0 0 {name=RSD w=1u l=40u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 0 0 0 {name=RSD w=1u l=39u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l47d lab=rst_n}
 C {lab_pin.sym} 1200 30 0 0 {name=l50d lab=dn}
 C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=QDN model=npn13G2 spiceprefix=X Nx=4}

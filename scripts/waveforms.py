@@ -307,12 +307,18 @@ def find_periods(plot, skip=0, minimum=1):
         return later[0] if len(later) else None
 
     periods = []
+    dropped = 0
     for index, b_off in enumerate(events["b_off"]):
         a_off = first_after("a_off", b_off)
         if a_off is None:
             break
         next_b_off = events["b_off"][index + 1] if index + 1 < len(events["b_off"]) else np.inf
         if a_off >= next_b_off:
+            # at low itune delay_a can miss its first edge after the parked start; such a leading
+            # window is taken as one of the settling periods, and a later one still fails
+            if not periods and dropped < skip:
+                dropped += 1
+                continue
             raise MeasurementError(f"{plot.path}: {EVENT_TEXT['b_off']} at {b_off * 1e12:.2f} ps "
                                    f"has no {EVENT_TEXT['a_off']} before the next one")
         earlier = events["release"][events["release"] < a_off]
@@ -331,7 +337,7 @@ def find_periods(plot, skip=0, minimum=1):
                 f"{period.gap * 1e12:.1f} ps, window {period.window * 1e12:.1f} ps)")
         periods.append(period)
 
-    periods = periods[skip:]
+    periods = periods[skip - dropped:]
     if len(periods) < minimum:
         raise MeasurementError(
             f"{plot.path}: {len(periods)} complete periods after skipping {skip}, "

@@ -155,6 +155,36 @@ def test_events_with_partial_periods_and_skip():
         waveforms.find_periods(plot, skip=2, minimum=3)
 
 
+def missing_first_quad_a_edge(count):
+    events = synthetic.event_table(count)
+    plot = synthetic.channel_plot(events, lambda t: 0 * t)
+    a_off, a_on = [e[2] for e in events[1:]], [e[5] for e in events[1:]]
+    plot.vectors["trka"] = synthetic.edge_wave(plot.time, a_off, a_on, 0.2, -0.2)
+    return events, plot
+
+
+def test_leading_window_without_quad_a_is_a_settling_period():
+    events, plot = missing_first_quad_a_edge(6)
+    periods = waveforms.find_periods(plot, skip=2)
+    assert [p.b_off for p in periods] == pytest.approx([e[1] for e in events[2:]])
+    assert len(waveforms.find_periods(plot, skip=1)) == 5
+
+
+def test_leading_window_without_quad_a_fails_unskipped():
+    _, plot = missing_first_quad_a_edge(6)
+    with pytest.raises(MeasurementError, match="has no quad A off"):
+        waveforms.find_periods(plot)
+
+
+def test_later_window_without_quad_a_fails():
+    events = synthetic.event_table(6)
+    plot = synthetic.channel_plot(events, lambda t: 0 * t)
+    kept = [e for k, e in enumerate(events) if k != 3]
+    plot.vectors["trka"] = synthetic.edge_wave(plot.time, [e[2] for e in kept], [e[5] for e in kept], 0.2, -0.2)
+    with pytest.raises(MeasurementError, match="has no quad A off"):
+        waveforms.find_periods(plot, skip=4)
+
+
 def test_swapped_quads_break_event_order():
     events = synthetic.event_table(3)
     plot = synthetic.channel_plot(events, lambda t: 0 * t)
