@@ -111,7 +111,7 @@ C {lab_pin.sym} 1320 30 0 0 {name=l53d lab=gnd}
 C {lab_pin.sym} 1320 0 0 0 {name=l54d lab=gnd}
 C {lab_pin.sym} 1020 -30 0 0 {name=l47 lab=rst_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l50 lab=gnd}
-T {rst_n sink of about 1.9 mA through 280 ohm of rsil into a diode: it clears the driver base charge for the release, and its current follows 1/rsil and the supply less a Vbe, so the release slows at the slow corners and at low supply as delay_b does, and the gap stays within 3 to 7 ps over corners} 940 50 0 0 0.2 0.2 {}
+T {rst_n sink of about 2.0 mA through 270 ohm of rsil into a diode: it clears the driver base charge for the release, and its current follows 1/rsil and the supply less a Vbe, so the release slows at the slow corners and at low supply as delay_b does, and the gap stays within 3 to 7 ps over corners} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 220 0 0 {name=l53 lab=clk_p}
 C {lab_pin.sym} 200 280 0 0 {name=l54 lab=gnd}
