@@ -1047,3 +1047,251 @@ Power bench left out of the sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first sign-off run with the power bench did not run it, because signoff runs a bench only for the rows that use its figures, and no row used them. The datasheet generator then stopped on the missing log. The project's row power_blocks now holds the sum of the five blocks to the specification's 100 mW at typ, which makes the bench run there.
+
+Compact core
+------------
+
+These notes keep the work on the compact core: the period at slow_hot on the core's schematic with the wiring budgets of the drawn core, the redrawn core, and the rows on its extraction.
+
+Wiring budgets on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the core was redrawn, its schematic was simulated with the wiring budgets added as capacitors to ground, in a scratch configuration outside the project that listed the core as a schematic: 20 fF on x_p and x_n, 25 fF on the reset gate, 8 fF on each output and each trk net inside the core, 10 fF on ia and ib, and 8 to 10 fF on the gm emitters, the inputs, pg and the driver tail. The cap_cmim units were 5.8 um. These runs are experiments for the plan, not figures of the sign-off. The hold bench gave, with the channel's timing figures taken from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold, ps
+     - droop, %FS
+     - held gain
+     - gap, ps
+     - quad B back on after quad A off, ps
+     - reset gate at 90 % to quad B on, ps
+   * - typ
+     - 110.5
+     - 0.32
+     - 0.98
+     - 2.4 to 2.9
+     - 133.5
+     - -20.5
+   * - slow_cold
+     - 111.2
+     - 0.11
+     - 0.89
+     - 2.1 to 2.6
+     - 133.3
+     - -18.0
+   * - slow_hot
+     - 42.2
+     - 0.24
+     - 0.69
+     - 4.4 to 4.9
+     - 131.0
+     - -14.9
+   * - fast_cold
+     - 112.2
+     - 0.19
+     - 1.24
+     - 3.0 to 3.2
+     - 131.6
+     - -28.2
+   * - fast_hot
+     - 109.0
+     - 0.37
+     - 0.99
+     - 2.2 to 2.6
+     - 132.3
+     - -23.1
+
+With the budgets the reset clears the nodes at every corner, and only the hold at slow_hot is missed. There the output still moves by 1.9 to 2.2 mV between 20 and 80 ps after quad A off against a band of 2.07 mV, and the hold ends on that settling in every other period. With every budget halved the hold at slow_hot was 105.0 ps and with no wiring at all 104.0 ps, and the movement stayed at 1.9 to 2.0 mV in both runs, so the settling at slow_hot is set by the circuit, not by the wiring.
+
+Settling at slow_hot
+~~~~~~~~~~~~~~~~~~~~
+
+During the window both integration nodes fall by about 0.2 V in common mode, because quad A carries pair A's whole current into them. The followers must slew their 108 fF loads at about 1 mA, about half of their tail current, so their base-emitter voltage falls and recovers after quad A turns off. Their recovery depends on each side's current, and the difference between the sides is a share of the held value that decays over some tens of picoseconds. At slow_hot x itself moves 0.7 mV after the held instant and the outputs 1.9 mV. Each cure was tried on the schematic with the budgets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - movement 20 to 80 ps after quad A off, mV
+     - hold at slow_hot, ps
+     - cost
+   * - none
+     - 2.15
+     - 42.2
+     -
+   * - follower tails one third higher
+     - 1.90
+     - 105.7
+     - 1.6 mW, over the power limit
+   * - follower tails two thirds higher
+     - 1.79
+     - 105.7
+     - about 3 mW, over the power limit
+   * - npn13G2 followers
+     - 1.57
+     - 104.8
+     - about 1.6 V collector to emitter with the nodes clamped, over the 1.5 V limit
+   * - delay output stages at 1.3 times their current
+     - 2.01
+     - 106.0
+     - about 1 mW, over the power limit
+   * - tail transistors of 1 um emitters under the followers
+     - 2.98
+     - 9.5
+     -
+
+The hold passes in these runs only while the movement stays just under the band, and none of them brings it to half of the band. The followers need about twice their current, which the power limit does not leave while the reset driver takes 12 mA. A weaker reset driver does not fit either: a tail of 10.4 mA with a clamp resistor of 9.5 um left the nodes unreset at slow_hot (held gain 0.51), and a rst_p sink of 0.9 mA instead of 1.2 mA did the same (held gain 0.31).
+
+Gm linearity at fast_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the budgets the sfdr bench gave 42.0 dBc at slow_cold and 37.7 dBc at fast_cold. The third harmonic sets both. It moved with the degeneration (35.5 dBc with 16.2 um, 39.5 dBc with 24.4 um) and not with the node capacitance (37.7 dBc with 6.5 um units, a third less swing on x), so the gm pairs set it, not the nodes or the quads. The plan's estimate of -44 dBc for the gm pairs is 6 dB optimistic at fast_cold, and its remedy for the noise at slow_hot, about 20 % less degeneration, would take sfdr to about 35.5 dBc. The degeneration is now 24.4 um (170 ohm), which gave 39.5 dBc at fast_cold and lowered the held gain by about 8 % (0.64 at slow_hot, 1.16 at fast_cold). The noise estimate at slow_hot on the schematic with the budgets is then 823 uVrms.
+
+Gap on the schematic
+~~~~~~~~~~~~~~~~~~~~
+
+With the budgets the gap ran from 2.1 ps (slow_cold) to 4.9 ps (slow_hot). A rst_n sink of 31 um instead of 32.5 um moved the release earlier by about 0.6 ps. Delay preamplifier loads of 620 ohm instead of 560 ohm turn both quads off about 1 ps later and cost no current, and with them and the new degeneration the gap ran from 3.2 ps (slow_cold and fast_hot) to 6.3 ps (slow_hot). The loads were kept and the sink was left as it was. On the same runs the window bench gave 7.2 to 31.4 ps at slow_hot and 7.9 to 32.9 ps at slow_cold, and the channel bench at typ gave 46.9 dB, 99.55 mW, 1.40 V on the npn13G2 devices, 1.88 V on the npn13G2v devices and a steady quad forward bias of 0.12 V (0.16 V at fast_cold).
+
+Quad B's return and the reset's lead
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing table asks for quad B back on at least 140 ps after quad A off, with the reset gate fully on (90 % of its swing) before it. With the budgets quad B returns 131 to 134 ps after quad A off, and the gate reaches 90 % of its swing 14 to 29 ps after quad B's return. The gate takes about 30 ps from its threshold to 90 %, because the driver pair's inputs move slowly once they have crossed: rst_p falls on its 1.2 mA sink into the large diffusion charge of the npn13G2v driver. Each attempt below was run on the schematic with the budgets, at slow_hot unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - a 196 ohm rsil under the bottom clamp of a_p in the delay core, which lowers that node's floor and delays only the turn-on edge
+     - quad B back on 138 ps after quad A off (from 131), the lead -10.8 ps; 132 to 138 ps and -10.8 to -29.0 ps over the corners, the gap 1 to 2 ps smaller
+   * - the same with 560 ohm
+     - delay_b's core no longer finished its swing within the half period and skipped edges
+   * - a built-in offset ahead of the latch, the preamplifier's p_p load 123 ohm larger
+     - delay_a skipped edges at slow_hot; the offset moves an edge by the offset over the core's slope, which is 10.5 mV/ps in delay_b and 5.8 mV/ps in delay_a, so T_i and the window range move with it
+   * - an offset that grows with the core current, the preamplifier sensing a_n through 504 ohm that carries the load current
+     - quad B turned off 29 ps earlier, delay_a skipped edges
+   * - the e_n follower sink in the delay input weaker, which slows the falling input of the turn-on edge
+     - with 7 % less current the first window after the start lost its quad A edge; with 14 % quad B returned 152 ps after quad A off but the trim found no T_i of 20 ps; with 30 % the periods fell out of order and with 49 % delay_b stopped switching
+   * - the clock buffer's duty offset from 44 to 60 um
+     - delay_a skipped edges at slow_hot, as with 27 um in the first cut
+   * - a faster reset drive, 4 ohm under the rst_n follower and a 1.7 mA rst_p sink
+     - lead -5.7 ps, but the reset turned on 16 ps earlier (hold 91.9 ps, droop 4.07 %FS) and the gap fell to -0.5 ps; -19.0 ps at fast_cold
+
+None of them closes the lead. Every change that lengthens the quads' off phase shortens the time in which delay_a's core must finish its swing, and at slow_hot with the itune of the trim's lowest step (20 uA) that core already uses almost the whole half period. The lead needs both a quad B return about 15 to 30 ps later and a gate that falls in about 15 ps, that is a delay core with a faster input and a reset driver with stronger input followers, which the power limit does not leave. The reset_lead row stays in `signoff/pending` with its figures.
+
+Compact layout
+~~~~~~~~~~~~~~
+
+The core is drawn along the signal without a router. The gm pairs stand in two rows that face one shared set of base and emitter lines, the lower row flipped and both pairs interleaved A B B A, with the resistors at the outer ends. The quads stand in one row above them, with the trk lines across on mirrored pairs. The x lines run over the quads, and the cap_cmim row above them holds the across switch on the axis, the node switches beside it and the units in common centroid between end dummies. x rises near the axis to a line shared by two facing follower rows, and the follower tails sit above them. The reset driver and its bias mirror stand at the right, with the driver pair's collectors on the node switches' gate line, so that the gate is one straight Metal4 line. The supplies rise on Metal5 between the sixth and seventh columns of each half. The core is 181.0 by 101.5 um (18,369 um2).
+
+The extracted wiring misses most budgets, because the devices on each net carry more than its budget before any wire is drawn. An extraction with every line, stub and riser removed, together with single-device extractions, gave these floors: about 29 fF on x (1.35 fF in each follower, 9.05 fF in MRP, 3.5 fF in MRA, 1.16 fF in each cap_cmim unit), about 40 fF on the gate (16.1 fF inside the QSA cell, 9.9 fF of it to rst_n, and 7.4 fF in each node switch), about 10.3 fF on each output, and 446 fF in the whole core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net or figure
+     - first drawn core, fF
+     - budget, fF
+     - compact core, fF
+   * - x_p, x_n
+     - 77, 85
+     - 20 each, equal within 1
+     - 46.23, 46.21
+   * - largest trk coupling difference to x_p and x_n
+     - 2.54
+     - 0.2
+     - 0.016
+   * - gate
+     - 94.6
+     - 25
+     - 50.3
+   * - outp, outn
+     - 36.3, 38.9
+     - 8 each
+     - 16.29, 16.29
+   * - trka_p, trka_n, trkb_p, trkb_n
+     - 14.8 to 22.7
+     - 8 each
+     - 10.69, 13.59, 8.13, 11.11
+   * - ia_p, ia_n, ib_p, ib_n
+     - 26.8 to 28.9
+     - 10 each
+     - 25.59, 25.03, 22.75, 23.25
+   * - whole core
+     - 1165
+     - 350
+     - 795.7
+
+The core bench's held gain on the extraction is 0.88 times the schematic's at every corner, against 0.77 for the first drawn core. These attempts failed or were undone on the way:
+
+- A gnd line between x_p and x_n with a vcc line beside x_p only left x_p and x_n 2.0 fF apart. Shield lines did not help. The balance came back when the switches' sources and wells took vcc over the capacitor row, the outer quads' vcc moved to the ends of the x_p line, and the cap_cmim plates were grounded straight onto the gnd risers.
+- Line pitches of 2.2 to 3.2 um around x and trk lowered neither net, because the longer stubs took back what the sidewalls gave. Pitches of 0.65 and 1.0 um raised trka_n to 33 and 21 fF. The pitch is 1.6 um.
+- The upper follower row brought down on Metal3 raised x_p from 47.2 to 47.9 fF, since Metal3 passes over the devices' own Metal1 and Metal2, and Metal5 for both rows gave 48.8 fF. The lower row rises on Metal3 and the upper one comes down on Metal5.
+- With full contacts along their fingers, the node switch MRP alone put 20 fF of drain to source Metal1 coupling on x. The reset switches are drawn with contacts over 40 % of each finger (30 % in MU and MNT), at an estimated 3 ohm more in each node switch, which the capacitance-only extraction does not see. Contacts over 20 % of a 5 um finger let the drain and source straps overlap, and the script refuses such a setting.
+- Node switches of sixteen fingers widened the capacitor row into the supply risers and shorted x_n. The risers are now placed from the column positions.
+- Long resistors drawn as series segments pass LVS, but each segment adds two heads of resistance in the kit's model, and the extracted values read 10 to 21 % high. Every resistor is drawn in one piece except RDROP, in two, which reads 0.6 % high.
+- Via squares centred off the 5 nm grid came out 0.195 um wide, Magic wrote them without a cut, and the RREF and RDROP heads were open in LVS. Every square is centred on the grid.
+- npn cells overlapping by 0.4 um shorted pads to the risers. The cells abut with no gap.
+- A separate gate line in the driver with a riser from the switches gave 52.0 fF on the gate. The driver pair on the switches' gate line gave 51.0 fF, and the switches' gate pads over their drain pads 50.3 fF.
+- Base and emitter pads of the npn13G2 devices 0.65 um apart coupled trk to ia by about 0.9 fF a quad. At 1.4 um trka_n fell from 16.3 to 13.6 fF and ia_p from 28.7 to 25.6 fF.
+
+Reset drive on the compact core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel on the compact core's extraction, before the changes below, met hold and droop at typ, slow_cold, fast_cold and fast_hot (hold 111.8 to 113.1 ps) but not at slow_hot (hold 6.3 ps, droop 1.06 %FS, held gain 0.42 against about 0.61 with the nodes reset). The gap ran from 6.4 ps (slow_cold) to 9.9 ps (slow_hot), because the heavier trk nets turn the quads off later than on the schematic with the budgets. At slow_hot the gate needed about 80 ps to fall, the driver began to let it rise again about 5 ps after it reached its clamp, and the nodes, pulled to about vcc - 0.66 V by the quads' return, were not cleared. Runs on a copy of the extraction at slow_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - held gain
+     - hold, ps
+     - gap, ps
+   * - delay preamplifier loads of 560 ohm (from 620)
+     - 0.44
+     - 6.7
+     - 7.8 to 8.3
+   * - loads of 500 ohm
+     - 0.45
+     - 7.0
+     - 6.4 to 6.8
+   * - loads of 500 ohm, rst_p sink 1.5 mA (from 1.2)
+     - 0.59
+     - 14.2
+     - 4.6 to 5.0
+   * - loads of 500 ohm, rst_p sink 1.95 mA
+     - 0.61
+     - 16.0
+     - 3.6 to 3.9
+   * - loads of 500 ohm, rst_p sink 1.5 mA, 4 ohm under the rst_n follower
+     - 0.61
+     - 17.5
+     - 2.1 to 2.4
+   * - loads of 620 ohm, rst_p sink 1.5 mA, rst_n sink 1.9 mA (from 2.4)
+     - 0.61
+     - 17.4
+     - 4.3 to 4.6
+
+A rst_p sink of 1.5 mA brings the reset back at slow_hot, and the rst_n sink at 1.9 mA pays for it (99.14 mW at typ against 99.53 mW). The hold at slow_hot then ends on the followers' settling alone (see Settling at slow_hot). With the 620 ohm loads the gap ran from 2.1 ps at slow_cold, where the weaker rst_n sink releases latest, to 4.8 ps at fast_hot. Loads of 700 ohm gave 3.4 to 3.8 ps at slow_cold, 6.1 to 6.5 ps at slow_hot and 5.9 to 6.4 ps at fast_hot, and loads of 660 ohm with a 2.1 mA rst_n sink 4.1 to 4.5 ps and 6.9 to 7.3 ps. The loads are 700 ohm.
+
+In the first sign-off run with these values the channel and window benches found no operating point at fast_cold, in the iref reference diode as in finding C4. The same operating point converged with the rst_n sink at 32.5 um, with the delay loads at 620 or 690 ohm, with an iref bleed of 0.5 Mohm, and with the rst_n sink at 39 um instead of 40 um, but not with more gmin and source steps. The sink is 39 um (about 2.0 mA), with which the no-clock operating point converged at every corner at both supply ends and the channel and window benches ran at fast_cold. The convergence of this reference remains sensitive to unrelated values.
+
+Margin against the output load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold bench was run on a copy of the compact core's extraction with 10 fF more on each output, at the slow corners. At slow_hot the hold fell from 16.6 to 10.7 ps and the droop rose from 0.23 to 0.41 %FS, the settling after the window growing from 2.12 to 2.43 mV. At slow_cold the hold stayed at 111.8 ps with 0.31 %FS of droop. The slow_hot hold has no margin against the load, since it is already missed (see Settling at slow_hot).
+
+Held-value gain against frequency on the compact core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the compact core the held-value gain no longer swings at the slow corners, since the reset clears the nodes at every corner. It rises slowly with frequency instead: at typ it is 0.18 dB above its 0.75 GHz value at 6.25 GHz and still within 1 dB at 14.75 GHz, where the window's sinc and its edges alone would lose more than 1 dB. The bandwidth bench, which ended at 14.75 GHz, then found no crossing at typ, fast_cold and fast_hot, and the sweep now runs to 18.75 GHz. In the same run at slow_hot the first window after the parked start lost its quad A edge at one frequency, which stopped the script, so a leading window without quad A is now taken as one of the settling periods.
+
+The compact core couples each gm pair's emitters to each other and to the other side's base through its shared base and emitter lines: 22.4 fF from ea_p to ea_n and 23.1 fF from ea_p to inn, against 8.6 and 9.0 fF in the first drawn core. Capacitance across the degeneration lifts the transconductance at high frequency, and the degeneration is now 20 % larger, which lowers the frequency of that zero. This is the likely cause of the rise. It was not confirmed by a run with those capacitors removed.
+
+Model agreement on the compact core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the nodes cleared, the staircase of the model bench finds a residue under 0.3 % at every corner, and the misses of the first drawn core at the slow corners shrank from 2.36 and 5.31 dB to 0.75 and 1.06 dB in the fit of `make model-parameters`. The row is now also missed at typ (0.66 dB) and fast_hot (0.61 dB), where it was met on the first drawn core, and met only at fast_cold (0.30 dB). In each case the channel's held-value gain at 6 GHz lies 1 to 5 % above its low-frequency gain, while the model's, which weights the input by the window alone, lies 4 to 7 % below it. The model has no term for a transconductance that rises with frequency (see Held-value gain against frequency on the compact core). Fitting such a term from the 6 GHz records would make the comparison circular, so it needs a block simulation of its own, for example the gm's transfer on the extracted core at several frequencies. That was not built in this step, and model_agreement stays in `signoff/pending` with these figures.

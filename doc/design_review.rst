@@ -236,3 +236,68 @@ The revised timing was tried on the first cut with the reset gates driven from b
    * - E6
      - At slow_hot quad B starts to move the output about 105 ps after quad A off, while its drive crosses zero at 127 ps.
      - The quads' off phase must grow by about 20 ps, through delay cells whose turn-on edge lags their turn-off edge or through sharper turn-on edges.
+
+Findings on the drawn core
+--------------------------
+
+After the core was drawn and extracted, the hold bench was run on copies of the extracted netlist with chosen wiring capacitances scaled, the plan was revised, the revision was worked through by hand, and the channel was run at frequencies and in conditions that the benches do not use. These findings came from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The drawn core carries as much wiring as integration capacitance: 77 and 85 fF on x_p and x_n against 75 fF of cap_cmim a node, 95 fF on the reset gate, 36 and 39 fF on the outputs, 1165 fF in all on 276 by 316 um.
+     - serious
+     - The core is redrawn along the signal with every wire between the devices it joins, and the cap_cmim units are back at 5.8 um. Each net's wiring, the x and trk coupling differences, the whole core's wiring and the area have budgets.
+     - the wiring and area rows of ``signoff/core.toml``
+   * - W2
+     - With every net at a quarter of its drawn wiring the hold at slow_hot was 22.7 ps, so a compact core alone does not close slow_hot.
+     - serious
+     - On the schematic with every budget as a capacitor the hold at slow_hot ends on the followers' settling after the window, and the same happens with no wiring at all (design notes, Settling at slow_hot). The cure needs about twice the follower current, which the power limit does not leave.
+     - row hold at slow_hot; open
+   * - W3
+     - At slow_hot quad B turns back on about 118 ps after quad A off while the reset gate is still rising through its threshold, and the quads saturate every period.
+     - serious
+     - With the lighter gate the reset clears the nodes at every corner on the schematic with the budgets. On the compact core's extraction, whose gate carries 50 fF of wiring, it does so at slow_hot only with the rst_p sink raised to 1.5 mA, paid for by a weaker rst_n sink. The gate still reaches 90 % of its swing after quad B's return (L1).
+     - rows hold, droop and sfdr; project row reset_lead
+   * - L1
+     - The reset's turn-on and quad B's return follow the same clock edge, so the clock buffer's skew cannot put the reset fully on before quad B returns.
+     - serious
+     - Seven ways of lengthening the quads' off phase or sharpening the reset drive were tried (design notes, Quad B's return and the reset's lead). Each either left delay_a's core without time to finish its swing at slow_hot or moved the reset into the hold. Not fixed.
+     - channel figures reset_lead_ps and b_return_ps, project row reset_lead; open
+   * - L2
+     - The wiring budgets sit within 3 fF of a case that held only 22.7 ps at slow_hot.
+     - serious
+     - The budgets are kept as necessary, and the schematic was run with every budget as a capacitor. At slow_hot the settling error at the held instant is about the whole band, not half of it (W2).
+     - row hold at slow_hot; open
+   * - L3
+     - The noise at slow_hot needs a held gain of about 0.8 there, which the plan sought through 20 % less degeneration.
+     - serious
+     - The gm pairs' third harmonic is -37.7 dBc at fast_cold with the old degeneration, 6 dB worse than the plan's estimate, and 20 % less degeneration takes sfdr to 35.5 dBc. The degeneration is 20 % higher instead (39.5 dBc on the schematic with the budgets), which lowers the held gain at slow_hot to about 0.64. The noise stays open for the next step.
+     - rows sfdr and noise
+   * - L4
+     - A symmetric layout cannot bring the offset sigma under 5 mV.
+     - serious
+     - Not addressed in the compact core beyond its symmetry; the followers' share and the pair factors remain to be traced.
+     - project row offset_drawn; open
+   * - L5
+     - The lighter reset gate is spent twice, on turn-on speed and on current for the followers.
+     - serious
+     - A driver tail of 10.4 mA and a weaker rst_p sink both left the nodes unreset at slow_hot on the schematic with the budgets, so the gate's saving stays in turn-on speed and the followers keep their current.
+     - rows hold and droop, power at typ
+   * - V1
+     - The bandwidth row counted only a drop, and its grid skipped 3.75 to 4.25 GHz, where the gain peaked at the slow corners.
+     - serious
+     - The 1 dB bandwidth ends where the held-value gain first leaves plus or minus 1 dB of its 0.75 GHz value. The bench runs every odd multiple of fs/16 from 0.75 to 6.25 GHz, with sixteen held samples where the tone aliases near zero, and 7.75 and 8.25 GHz for the 9 GHz row.
+     - row bandwidth, tests of the bandwidth script
+   * - V2
+     - In a settled two-tone record near 1.9 GHz the transistors' sum products are about 1.8 dB above the model's cubic term.
+     - minor
+     - Not addressed yet.
+     - row model_agreement; open

@@ -36,7 +36,7 @@ The core brings its integration nodes x_p and x_n and the reset gate out as port
 
 ![Drawn core](doc/core_layout.png)
 
-The drawn core is 276 by 316 um. The gm input devices (eight separate instances a side in each pair) sit in common centroid with pairs A and B interleaved, the cap_cmim units sit in one row with dummies at both ends, and x_p and x_n, ia and ib run as mirrored pairs on their own spines. The picture is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes.
+The drawn core is 181.0 by 101.5 um and mirror-symmetric about a vertical axis. It is laid out along the signal: the gm pairs at the bottom (eight separate instances a side in each pair, pairs A and B interleaved in common centroid), the quads above them, the cap_cmim units in one row with dummies at both ends and the node switches beside them, and the followers over the nodes. The reset driver stands at the right, on the switches' gate line. Every wire runs between the devices it joins. The picture is drawn by `scripts/plot_layout.py` from the GDS that `make layout` writes.
 
 ## What changed from the published design
 
@@ -91,7 +91,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 The binding rows sfdr, noise, droop, hold, offset and model_agreement, and the project's rows gap and offset_drawn, are missed on the extracted core and stand in `signoff/pending` with their best figures. In the schematic runs of the timing work, which the design notes record, hold, droop and gap were met at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps). The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes before the quads turn back on, and the later release pulls the gap under 3 ps at typ and slow_cold. The attempts on each row are in the design notes. The same incomplete reset makes the held-value gain against frequency swing between about +5 and -5 dB at slow_cold and slow_hot, as the datasheet's plot of the gain at every corner shows, so the bandwidth figures there (9.02 and 9.06 GHz) are the first -1 dB crossing of that curve and do not describe a window response. It also sets the residue of the previous sample that the model bench fits there (15.5 and 25.7 %), and the model, which takes the residue as a linear memory of one period, misses the channel's 6 GHz gain by 2.36 and 5.31 dB. The model's SNDR at 5 GHz, a stretch row, falls short at slow_hot through the noise and at fast_cold through the cubic term.
 
-The bandwidth bench as it stands ends the band where the held-value gain first leaves plus or minus 1 dB of its value at 0.75 GHz, in either direction, and it takes a frequency every 0.5 GHz up to 6.25 GHz, 3.75 and 4.25 GHz among them. The bandwidth figures in the table come from the earlier bench, which took the first -1 dB crossing on a sparser grid. At slow_cold and slow_hot that bench found the gain 3 to 5 dB above its 0.75 GHz value at 4.75 GHz, so the present definition ends the band below 4.75 GHz there.
+The bandwidth bench ends the band where the held-value gain first leaves plus or minus 1 dB of its value at 0.75 GHz, in either direction. It takes a frequency every 0.5 GHz up to 6.25 GHz, 3.75 and 4.25 GHz among them, with sixteen held samples wherever the tone aliases near zero, and sparser points up to 18.75 GHz.
 
 The core configuration `signoff/core.toml` ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's deck, an LVS match, capacitance extraction, and its own row on the core alone, held_gain, the held-value gain with the window and reset driven from bench sources (limits 0.45 to 1.5). Its planted fault, ib_p and ib_n swapped at quad B's emitters, is caught by LVS.
 
