@@ -1036,7 +1036,7 @@ None of them comes near. The two alternating records also show that the channel 
 Planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A slip in a block that the model bench simulates moves the fitted parameters, but not model_agreement, because the model is fitted again from the same circuit. The fault therefore runs an own command, `make model-check`, which runs the model bench's fit at typ and holds each fitted parameter to its range over the five corners in `model/parameters`, widened by a tenth of the span on each side. The first slip tried was one cap_cmim unit a node left out of the drawn array. It raised the fitted gain at typ only from 1.062 to 1.192, inside the range of 0.54 to 1.34, because the three units are only about a third of each node's capacitance. The rest is the reset switches, the quad collectors, the follower bases and the clamp. The planted fault is now the degeneration resistors drawn 10.3 um long in place of 20.3 um.
+A slip in a block that the model bench simulates moves the fitted parameters, but not model_agreement, because the model is fitted again from the same circuit. The fault therefore runs an own command, `make model-check`, which runs the model bench's fit at typ and holds each fitted parameter to its range over the five corners in `model/parameters`, widened by a tenth of the span on each side. The first slip tried was one cap_cmim unit a node left out of the drawn array. It raised the fitted gain at typ only from 1.062 to 1.192, inside the range of 0.54 to 1.34, because the three units are only about a third of each node's capacitance. The rest is the reset switches, the quad collectors, the follower bases and the clamp. The planted fault was then the degeneration resistors drawn 10.3 um long in place of 20.3 um. With the degeneration at 24.4 um in the compact core, the same one-digit slip to 14.4 um moved the fitted gain at typ only to 1.10 and the cubic term to 1.98, inside their ranges over the corners (0.62 to 1.11 and 0.59 to 1.90, each widened by a tenth of its span), so the planted fault is now the resistors drawn 4.4 um long, a dropped digit.
 
 Held-value gain against frequency at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
