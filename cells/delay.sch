@@ -201,14 +201,14 @@ C {sg13g2_pr/rsil.sym} 2000 800 0 0 {name=R10 w=1e-6 l=66.52e-6 model=rsil body=
 C {lab_pin.sym} 2000 770 0 0 {name=l99 lab=vcc}
 C {lab_pin.sym} 2000 830 0 0 {name=l100 lab=m}
 T {common drop of 0.4 V keeps the output pair out of saturation} 2060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2000 1000 0 0 {name=R11 w=0.5e-6 l=48.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2000 1000 0 0 {name=R11 w=0.5e-6 l=47.0e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 970 0 0 {name=l101 lab=m}
 C {lab_pin.sym} 2000 1030 0 0 {name=l102 lab=p_p}
-T {700 ohm for 0.45 V swing; the slower preamplifier delays both quads by about 5 ps, which sets the gap between the reset release and quad B off} 2060 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2000 1200 0 0 {name=R12 w=0.5e-6 l=48.9e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {670 ohm for 0.44 V swing; the slower preamplifier delays both quads by about 5 ps, which sets the gap between the reset release and quad B off} 2060 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2000 1200 0 0 {name=R12 w=0.5e-6 l=47.0e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l103 lab=m}
 C {lab_pin.sym} 2000 1230 0 0 {name=l104 lab=p_n}
-T {700 ohm load} 2060 1180 0 0 0.2 0.2 {}
+T {670 ohm load} 2060 1180 0 0 0.2 0.2 {}
 T {regeneration} 2460 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 2500 0 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2520 -30 0 0 {name=l105 lab=p_p}

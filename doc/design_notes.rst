@@ -1277,7 +1277,7 @@ The channel on the compact core's extraction, before the changes below, met hold
 
 A rst_p sink of 1.5 mA brings the reset back at slow_hot, and the rst_n sink at 1.9 mA pays for it (99.14 mW at typ against 99.53 mW). The hold at slow_hot then ends on the followers' settling alone (see Settling at slow_hot). With the 620 ohm loads the gap ran from 2.1 ps at slow_cold, where the weaker rst_n sink releases latest, to 4.8 ps at fast_hot. Loads of 700 ohm gave 3.4 to 3.8 ps at slow_cold, 6.1 to 6.5 ps at slow_hot and 5.9 to 6.4 ps at fast_hot, and loads of 660 ohm with a 2.1 mA rst_n sink 4.1 to 4.5 ps and 6.9 to 7.3 ps. The loads are 700 ohm.
 
-In the first sign-off run with these values the channel and window benches found no operating point at fast_cold, in the iref reference diode as in finding C4. The same operating point converged with the rst_n sink at 32.5 um, with the delay loads at 620 or 690 ohm, with an iref bleed of 0.5 Mohm, and with the rst_n sink at 39 um instead of 40 um, but not with more gmin and source steps. The sink is 39 um (about 2.0 mA), with which the no-clock operating point converged at every corner at both supply ends and the channel and window benches ran at fast_cold. The convergence of this reference remains sensitive to unrelated values.
+In the first sign-off run with these values the channel and window benches found no operating point at fast_cold, in the iref reference diode as in finding C4. The same operating point converged with the rst_n sink at 32.5 um, with the delay loads at 620 or 690 ohm, with an iref bleed of 0.5 Mohm, and with the rst_n sink at 39 um instead of 40 um, but not with more gmin and source steps. The sink is 39 um (about 2.0 mA), with which the no-clock operating point converged at every corner at both supply ends and the channel and window benches ran at fast_cold. The stronger sink releases the reset a little earlier, and the sign-off run of `.ci/run` then read a gap of 7.06 ps at slow_hot. The delay loads are therefore 670 ohm, with which the channel bench gave a gap of 3.84 to 6.45 ps over the corners and sfdr 38.19 dBc at fast_cold. In the same run one of the 30 mismatch samples of offset_drawn found no operating point in the same iref diode. The convergence of this reference remains sensitive to unrelated values, and a stronger iref bleed (0.5 Mohm, which converged at fast_cold) was not adopted in this step because it lowers every bias current by about 2 % and the sfdr row at fast_cold has 0.2 dB of margin.
 
 Margin against the output load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1294,4 +1294,4 @@ The compact core couples each gm pair's emitters to each other and to the other 
 Model agreement on the compact core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the nodes cleared, the staircase of the model bench finds a residue under 0.3 % at every corner, and the misses of the first drawn core at the slow corners shrank from 2.36 and 5.31 dB to 0.75 and 1.06 dB in the fit of `make model-parameters`. The row is now also missed at typ (0.66 dB) and fast_hot (0.61 dB), where it was met on the first drawn core, and met only at fast_cold (0.30 dB). In each case the channel's held-value gain at 6 GHz lies 1 to 5 % above its low-frequency gain, while the model's, which weights the input by the window alone, lies 4 to 7 % below it. The model has no term for a transconductance that rises with frequency (see Held-value gain against frequency on the compact core). Fitting such a term from the 6 GHz records would make the comparison circular, so it needs a block simulation of its own, for example the gm's transfer on the extracted core at several frequencies. That was not built in this step, and model_agreement stays in `signoff/pending` with these figures.
+With the nodes cleared, the staircase of the model bench finds a residue under 0.3 % at every corner, and the misses of the first drawn core at the slow corners shrank from 2.36 and 5.31 dB to 0.75 and 1.03 dB in the fit of `make model-parameters`. The row is now also missed at typ (0.65 dB) and fast_hot (0.60 dB), where it was met on the first drawn core, and met only at fast_cold (0.29 dB). In each case the channel's held-value gain at 6 GHz lies 1 to 5 % above its low-frequency gain, while the model's, which weights the input by the window alone, lies 4 to 7 % below it. The model has no term for a transconductance that rises with frequency (see Held-value gain against frequency on the compact core). Fitting such a term from the 6 GHz records would make the comparison circular, so it needs a block simulation of its own, for example the gm's transfer on the extracted core at several frequencies. That was not built in this step, and model_agreement stays in `signoff/pending` with these figures.

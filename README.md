@@ -89,7 +89,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 | offset (sigma at most 5 mV) | 16.2 mV over the 30 fixed-seed samples at typ, extracted core; pending with a 'tool:' reason, since the extracted netlist merges the separately drawn bipolar devices and so draws their mismatch once for each merged device |
 | offset_drawn (sigma at most 5 mV), the project's row that stands in | 6.70 mV over the same 30 samples, extracted core with its merged bipolar devices split into the drawn ones; missed |
 
-The binding rows sfdr, noise, droop, hold, offset and model_agreement, and the project's rows gap and offset_drawn, are missed on the extracted core and stand in `signoff/pending` with their best figures. In the schematic runs of the timing work, which the design notes record, hold, droop and gap were met at every corner (hold 105 to 112 ps, droop 0.16 to 0.41 %FS, gap 4.0 to 6.5 ps). The drawn core adds about 75 fF to each integration node and about 95 fF to the reset gate. At the slow corners the reset then no longer clears the integration nodes before the quads turn back on, and the later release pulls the gap under 3 ps at typ and slow_cold. The attempts on each row are in the design notes. The same incomplete reset makes the held-value gain against frequency swing between about +5 and -5 dB at slow_cold and slow_hot, as the datasheet's plot of the gain at every corner shows, so the bandwidth figures there (9.02 and 9.06 GHz) are the first -1 dB crossing of that curve and do not describe a window response. It also sets the residue of the previous sample that the model bench fits there (15.5 and 25.7 %), and the model, which takes the residue as a linear memory of one period, misses the channel's 6 GHz gain by 2.36 and 5.31 dB. The model's SNDR at 5 GHz, a stretch row, falls short at slow_hot through the noise and at fast_cold through the cubic term.
+The binding rows hold, noise, offset and model_agreement, and the project's rows reset_lead and offset_drawn, are missed on the extracted core and stand in `signoff/pending` with their best figures. The hold is missed only at slow_hot, where the output still moves by about 2.1 mV after the held instant against a band of 1.83 mV. The followers slew their loads at about half their tail current during the window, and on the schematic their settling there stays at about the band even with no wiring at all, so the cure needs about twice the follower current, which the power limit does not leave. The noise estimate misses at slow_hot with a held gain of 0.61 there, since the degeneration was raised by a fifth to bring the gm pairs' third harmonic within the sfdr row at fast_cold. model_agreement misses at every corner but fast_cold, because the channel's held-value gain rises slightly with frequency and the model has no term for it. The reset gate reaches 90 % of its swing after quad B turns back on at every corner, and seven ways of lengthening the quads' off phase or sharpening the reset drive failed. The attempts on each row are in the design notes.
 
 The bandwidth bench ends the band where the held-value gain first leaves plus or minus 1 dB of its value at 0.75 GHz, in either direction. It takes a frequency every 0.5 GHz up to 6.25 GHz, 3.75 and 4.25 GHz among them, with sixteen held samples wherever the tone aliases near zero, and sparser points up to 18.75 GHz.
 
@@ -136,7 +136,7 @@ The parameters of each corner are in `model/parameters/CORNER.params`, one `name
 | +noise=0 or 1 | 1 | noise off or on |
 | +decide_ps=PS | 0 | decision instant after the end of the window table |
 
-The model's distortion is its cubic term alone, so it leaves out the higher orders of the transistors. At the slow corners its residue does not describe the channel (see Results).
+The model's distortion is its cubic term alone, so it leaves out the higher orders of the transistors. Its transconductance has no frequency dependence, while the channel's held-value gain rises slightly with frequency, which sets its error at 6 GHz (see Results).
 
 ## Setting up and running
 
