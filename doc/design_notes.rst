@@ -1287,7 +1287,7 @@ The hold bench was run on a copy of the compact core's extraction with 10 fF mor
 Held-value gain against frequency on the compact core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the compact core the held-value gain no longer swings at the slow corners, since the reset clears the nodes at every corner. It rises slowly with frequency instead: at typ it is 0.18 dB above its 0.75 GHz value at 6.25 GHz and still within 1 dB at 14.75 GHz, where the window's sinc and its edges alone would lose more than 1 dB. The bandwidth bench, which ended at 14.75 GHz, then found no crossing at typ, fast_cold and fast_hot, and the sweep now runs to 18.75 GHz. In the same run at slow_hot the first window after the parked start lost its quad A edge at one frequency, which stopped the script, so a leading window without quad A is now taken as one of the settling periods.
+On the compact core the held-value gain no longer swings at the slow corners, since the reset clears the nodes at every corner. It rises slowly with frequency instead. In the first sign-off run of the compact core (rst_n sink of 40 um, 700 ohm delay loads), at typ it was 0.18 dB above its 0.75 GHz value at 6.25 GHz and still within 1 dB at 14.75 GHz, where the window's sinc and its edges alone would lose more than 1 dB. The bandwidth bench, which ended at 14.75 GHz, then found no crossing at typ, fast_cold and fast_hot, and the sweep now runs to 18.75 GHz. In the same run at slow_hot the first window after the parked start lost its quad A edge at one frequency, which stopped the script, so a leading window without quad A is now taken as one of the settling periods.
 
 The compact core couples each gm pair's emitters to each other and to the other side's base through its shared base and emitter lines: 22.4 fF from ea_p to ea_n and 23.1 fF from ea_p to inn, against 8.6 and 9.0 fF in the first drawn core. Capacitance across the degeneration lifts the transconductance at high frequency, and the degeneration is now 20 % larger, which lowers the frequency of that zero. This is the likely cause of the rise. It was not confirmed by a run with those capacitors removed.
 
@@ -1295,3 +1295,8 @@ Model agreement on the compact core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the nodes cleared, the staircase of the model bench finds a residue under 0.3 % at every corner, and the misses of the first drawn core at the slow corners shrank from 2.36 and 5.31 dB to 0.75 and 1.03 dB in the fit of `make model-parameters`. The row is now also missed at typ (0.65 dB) and fast_hot (0.60 dB), where it was met on the first drawn core, and met only at fast_cold (0.29 dB). In each case the channel's held-value gain at 6 GHz lies 1 to 5 % above its low-frequency gain, while the model's, which weights the input by the window alone, lies 4 to 7 % below it. The model has no term for a transconductance that rises with frequency (see Held-value gain against frequency on the compact core). Fitting such a term from the 6 GHz records would make the comparison circular, so it needs a block simulation of its own, for example the gm's transfer on the extracted core at several frequencies. That was not built in this step, and model_agreement stays in `signoff/pending` with these figures.
+
+Rows on the compact core
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run of `.ci/run` on a fresh clone of commit 37ab03c, the extracted compact core met function, bandwidth, sfdr, droop, the window rows, power, vce, reset_switch, gap, vce_hv and power_blocks at every corner where they are judged. The hold is met at every corner but slow_hot (16.5 ps there, 106.7 to 112.1 ps elsewhere), and droop at every corner (0.11 to 0.33 %FS). Against the first drawn core, sfdr at slow_cold rose from 33.0 to 43.2 dBc and at fast_cold from 36.7 to 38.2 dBc, the noise estimate at slow_hot fell from 1239 to 869 uVrms, and offset_drawn fell from 6.70 to 5.73 mV. The README and the datasheet give every figure of that run.
