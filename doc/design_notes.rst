@@ -1299,4 +1299,4 @@ With the nodes cleared, the staircase of the model bench finds a residue under 0
 Rows on the compact core
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the sign-off run of `.ci/run` on a fresh clone of commit 37ab03c, the extracted compact core met function, bandwidth, sfdr, droop, the window rows, power, vce, reset_switch, gap, vce_hv and power_blocks at every corner where they are judged. The hold is met at every corner but slow_hot (16.5 ps there, 106.7 to 112.1 ps elsewhere), and droop at every corner (0.11 to 0.33 %FS). Against the first drawn core, sfdr at slow_cold rose from 33.0 to 43.2 dBc and at fast_cold from 36.7 to 38.2 dBc, the noise estimate at slow_hot fell from 1239 to 869 uVrms, and offset_drawn fell from 6.70 to 5.73 mV. The README and the datasheet give every figure of that run.
+In the sign-off run of `.ci/run` on a fresh clone of commit 37ab03c, the extracted compact core met function, bandwidth, sfdr, droop, the window rows, power, vce, reset_switch, gap, vce_hv and power_blocks at every corner where they are judged. The hold is met at every corner but slow_hot (16.5 ps there, 107.5 to 112.1 ps elsewhere), and droop at every corner (0.11 to 0.33 %FS). Against the first drawn core, sfdr at slow_cold rose from 33.0 to 43.2 dBc and at fast_cold from 36.7 to 38.2 dBc, the noise estimate at slow_hot fell from 1239 to 869 uVrms, and offset_drawn fell from 6.70 to 5.73 mV. The README and the datasheet give every figure of that run.
