@@ -301,3 +301,8 @@ After the core was drawn and extracted, the hold bench was run on copies of the 
      - minor
      - Not addressed yet.
      - row model_agreement; open
+   * - V3
+     - A sine clock or slower edges shorten the longest window, and pins below their bias overstress npn13G2 devices, while the operating conditions stated neither.
+     - serious
+     - Clock edges, swing and pin coupling are stated as operating conditions.
+     - README and datasheet

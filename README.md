@@ -44,7 +44,7 @@ The drawn core is 181.0 by 101.5 um and mirror-symmetric about a vertical axis. 
 |---|---|---|---|
 | window | about 10 ps | 20 ps, tunable from 15 to 30 ps | the quad edges on SG13G2 at 2.5 V are too slow for a clean 10 ps window, and 20 ps still gives more than 6 GHz |
 | supply | -4.8 V | 2.5 V | system supply; the stack is cut to tail resistors, gm pair, quad and integration node |
-| stack | cascoded stages | no npn13G2 above 1.5 V collector-emitter | the BVceo of npn13G2 is 1.4 V minimum; npn13G2v (2.2 V) takes the places that need more |
+| stack | cascoded stages | no npn13G2 above 1.5 V collector-emitter with the clock and input pins at their bias | the BVceo of npn13G2 is 1.4 V minimum; npn13G2v (2.2 V) takes the places that need more |
 | subtractor | separate amplifier | current-mode, by crossing quad B | saves a stage and its headroom |
 | reset | switched diode pair | sg13_lv PMOS with an npn13G2v driver and a clamped gate swing | fixed reset level and no diode recovery |
 
@@ -52,12 +52,16 @@ The drawn core is 181.0 by 101.5 um and mirror-symmetric about a vertical axis. 
 
 | port | kind | description |
 |---|---|---|
-| inp, inn | analog in | 300 mVpp differential full scale, 50 ohm rsil to vcmi on each side, ac-coupled by the user |
-| clkp, clkn | clock in | 4 GHz, 500 mVpp differential from 50 ohm per side, ac-coupled by the user |
+| inp, inn | analog in | 300 mVpp differential full scale, 50 ohm rsil to vcmi on each side, ac-coupled by the user through 1 nF on each pin, as characterized |
+| clkp, clkn | clock in | 4 GHz square wave of at least 500 mVpp differential at the pins, from 50 ohm on each side, with 20-80 % edges of at most 20 ps, ac-coupled by the user through 10 pF on each pin, as characterized |
 | itune | current in | window tuning, 15 to 50 uA into the pin |
 | iref | current in | 100 uA bias reference into the pin |
 | outp, outn | analog out | held output, each side loaded by 100 fF |
 | vcc, gnd | supply | 2.375 to 2.625 V, 0 to 85 C |
+
+A sine clock, slower edges or a smaller swing shorten the longest window, which then falls short of 30 ps at the slow corners, and with a sine clock T_i = 20 ps was not reached at typ.
+
+The pins must follow their bias while vcc rises. While a pin pair is held below its bias with vcc up, as with large coupling capacitors that are still charging, npn13G2 devices of the clock buffer and the transconductor stand above 1.5 V collector-emitter, and an sg13_lv device of the integrator above 1.3 V.
 
 ## Results
 

@@ -28,8 +28,8 @@ The core (gm, switch and integrator) is drawn as one cell, and every transistor-
 |---|---|---|
 | inp | analog input | positive input, 50 ohm rsil termination to vcmi, ac-coupled by the user |
 | inn | analog input | negative input, 50 ohm rsil termination to vcmi, ac-coupled by the user |
-| clkp | clock input | positive 4 GHz clock, ac-coupled by the user |
-| clkn | clock input | negative 4 GHz clock, ac-coupled by the user |
+| clkp | clock input | positive clock, a 4 GHz square wave of at least 500 mVpp differential at the pins, from 50 ohm on each side, with 20-80 % edges of at most 20 ps, ac-coupled by the user |
+| clkn | clock input | negative clock, a 4 GHz square wave of at least 500 mVpp differential at the pins, from 50 ohm on each side, with 20-80 % edges of at most 20 ps, ac-coupled by the user |
 | itune | current input | window tuning current into the pin |
 | iref | current input | bias reference current into the pin |
 | outp | analog output | positive held output |
@@ -44,12 +44,17 @@ The core (gm, switch and integrator) is drawn as one cell, and every transistor-
 | supply vcc | 2.375 to 2.625 V |
 | temperature | 0 to 85 C |
 | sample rate | 4 GS/s, a period of 250 ps |
-| clock | 4 GHz, 500 mVpp differential from 50 ohm on each side |
+| clock | 4 GHz square wave of at least 500 mVpp differential at the pins, from 50 ohm on each side, with 20-80 % edges of at most 20 ps |
+| coupling | 10 pF on clkp and clkn and 1 nF on inp and inn, as characterized. The pins must follow their bias while vcc rises. |
 | input full scale | 300 mVpp differential (0.15 V peak) |
 | itune | 15 to 50 uA into the pin |
 | iref | 100 uA into the pin |
 | output load | 100 fF on each of outp and outn |
 | window T_i | 20 ps for every binding row, set with itune |
+
+A sine clock, slower edges or a smaller swing shorten the longest window, which then falls short of 30 ps at the slow corners, and with a sine clock T_i = 20 ps was not reached at typ.
+
+While a pin pair is held below its bias with vcc up, as with large coupling capacitors that are still charging, npn13G2 devices of the clock buffer and the transconductor stand above 1.5 V collector-emitter, and an sg13_lv device of the integrator above 1.3 V.
 
 ## Changes from the published design
 
