@@ -172,4 +172,4 @@ python3 -m pip install numpy scipy matplotlib pytest klayout && make test
 | `make linearity-long` | the model's fit at every corner, then long records on the model, `doc/linearity_long.csv` and `doc/linearity_long.png` |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run` of both configurations and the long linearity record |
 
-CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists, the drawn core and the model, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The run of `.ci/run` on a fresh clone that the results above come from took 2137 s of wall time on 8 cores, on commit 37ab03c. It ended SIGNOFF OPEN for both configurations, with every failed row in `signoff/pending`, and every planted fault was caught: quad B's emitters swapped by LVS, a low-voltage follower device by the vce row, and degeneration resistors drawn 4.4 um long by `make model-check`, which finds the fitted gain (1.76) and cubic term (7.43) at typ outside their ranges over corners. The datasheet and the window plot were generated from the results of that run. The datasheet names the commit it was generated on, which differs from 37ab03c only in documents and in the wording of the pending reasons.
+CI runs `.ci/run`: it installs the Python packages, runs `make test`, makes the netlists, the drawn core and the model, runs `signoff run` on each configuration in `signoff/` (holdwin.toml and core.toml) and prints `signoff/pending`. The run of `.ci/run` on a fresh clone that the results above come from took 2138 s of wall time on 8 cores, on commit 4788b61. It ended SIGNOFF OPEN for both configurations, with every failed row in `signoff/pending`, and every planted fault was caught: quad B's emitters swapped by LVS, a low-voltage follower device by the vce row, and degeneration resistors drawn 4.4 um long by `make model-check`, which finds the fitted gain (1.76) and cubic term (7.43) at typ outside their ranges over corners. The datasheet and the window plot were generated from the results of that run, on that commit.
